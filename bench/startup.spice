@@ -1,0 +1,58 @@
+* mudprobe bias start-up
+
+.include bench/fixture.spice
+
+* The first run ramps the supply from 0 V in 10 us. The second starts with the supply up
+* and the bias in its zero-current state (pb at vdd, nb at vss).
+.param zero_state=0
+vground vss 0 0
+vsupply vdd vss dc {vdd} pwl(0 {zero_state*vdd} 10u {vdd})
+vreference vref_source vss dc {vdd/2} pwl(0 {zero_state*vdd/2} 10u {vdd/2})
+vsignal sig vss 0
+vsettle settle_source vss 0
+
+* ZERO-CURRENT STATE
+* Small capacitors with initial voltages set the state, because an .ic line would also
+* hold pb and nb in the operating point.
+cstate_pb xdut.pb vss 1f ic={zero_state*vdd}
+cstate_nb xdut.nb vss 1f ic=0
+
+.save @r.xdut.xbias.xrb1.rbody[i] v(xdut.pb) v(xdut.nb)
+
+.control
+
+* DESIGN CURRENT
+* The operating point is the intended solution at this corner; a run whose R_B current
+* is off 1 uA by more than half prints no figure.
+op
+let design_current = @r.xdut.xbias.xrb1.rbody[i]
+let threshold = 0.9*design_current
+echo "design current $&design_current A"
+if abs(design_current - 1e-6) > 0.5e-6
+  echo "operating point invalid, R_B current off by more than half"
+  quit 1
+end
+
+* FROM A SUPPLY RAMP
+tran 0.05u 200u uic
+let rb_current = @r.xdut.xbias.xrb1.rbody[i]
+meas tran ramp_time when rb_current=$&threshold rise=1
+if ramp_time > 0
+  let time_us = ramp_time*1e6
+  echo "time_us = $&time_us"
+end
+
+* FROM THE ZERO-CURRENT STATE
+alterparam zero_state=1
+reset
+tran 0.05u 200u uic
+let rb_current = @r.xdut.xbias.xrb1.rbody[i]
+meas tran zero_time when rb_current=$&threshold rise=1
+if zero_time > 0
+  let time_us = zero_time*1e6
+  echo "time_us = $&time_us"
+end
+
+.endc
+
+.end

@@ -27,17 +27,22 @@ cstate_nb xdut.nb vss 1f ic=0
 op
 let design_current = @r.xdut.xbias.xrb1.rbody[i]
 let threshold = 0.9*design_current
+set threshold_level = $&threshold
 echo "design current $&design_current A"
-if abs(design_current - 1e-6) > 0.5e-6
+if abs(design_current - 1e-6) gt 0.5e-6
   echo "operating point invalid, R_B current off by more than half"
   quit 1
 end
 
 * FROM A SUPPLY RAMP
+* The last upward crossing is taken, because the uic start gives R_B a spike of a few
+* nanoseconds before the supply is up. A run that ends below 90% prints no value.
 tran 0.05u 200u uic
 let rb_current = @r.xdut.xbias.xrb1.rbody[i]
-meas tran ramp_time when rb_current=$&threshold rise=1
-if ramp_time > 0
+let ramp_time = 0
+meas tran ramp_time when rb_current=$threshold_level rise=last
+meas tran ramp_final find rb_current at=200u
+if (ramp_time gt 0) and (ramp_final gt $threshold_level)
   let time_us = ramp_time*1e6
   echo "time_us = $&time_us"
 end
@@ -47,8 +52,10 @@ alterparam zero_state=1
 reset
 tran 0.05u 200u uic
 let rb_current = @r.xdut.xbias.xrb1.rbody[i]
-meas tran zero_time when rb_current=$&threshold rise=1
-if zero_time > 0
+let zero_time = 0
+meas tran zero_time when rb_current=$threshold_level rise=last
+meas tran zero_final find rb_current at=200u
+if (zero_time gt 0) and (zero_final gt $threshold_level)
   let time_us = zero_time*1e6
   echo "time_us = $&time_us"
 end

@@ -8,7 +8,7 @@ vreference vref_source vss {vdd/2}
 vsignal sig vss dc 0 ac 1
 vsettle settle_source vss {vdd}
 
-.save @r.xdut.xbias.xrb1.rbody[i] v(in) v(vref) v(sample) v(sig)
+.save @r.xdut.xbias.xrb1.rbody[i] v(in) v(vref) v(sample) v(sig) inoise_total onoise_total
 
 .control
 
@@ -27,15 +27,15 @@ echo "rb current $&rb_current A, input error $&input_error V"
 * inoise_total is in volts rms, as a 1 Mohm divider run on this ngspice showed.
 noise v(sample) vsignal dec 50 300 7.5k
 setplot noise2
-let total = inoise_total
-let output_total = onoise_total
+set input_total = $&inoise_total
+set output_total = $&onoise_total
 
 * CHECK
 ac lin 3 900 1.1k
 meas ac check find v(sample) at=$reference
-let in_uvrms = 1e6*noise2.total + 0*check
+let in_uvrms = 1e6*$input_total + 0*check
 echo "in_uvrms = $&in_uvrms"
-echo "output noise $&noise2.output_total V rms"
+echo "output noise $output_total V rms"
 
 .endc
 

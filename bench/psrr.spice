@@ -27,6 +27,7 @@ echo "rb current $&rb_current A, input error $&input_error V"
 ac lin 3 900 1.1k
 let signal_gain = mag(v(sample))
 meas ac gain_signal find signal_gain at=$reference
+set gain_signal = $&gain_signal
 
 * GAIN FROM VDD
 alter @vsignal[acmag] = 0
@@ -34,6 +35,7 @@ alter @vsupply[acmag] = 1
 ac lin 3 900 1.1k
 let supply_gain = mag(v(sample))
 meas ac gain_vdd find supply_gain at=$reference
+set gain_vdd = $&gain_vdd
 
 * GAIN FROM VSS
 alter @vsupply[acmag] = 0
@@ -41,6 +43,7 @@ alter @vground[acmag] = 1
 ac lin 3 900 1.1k
 let ground_gain = mag(v(sample))
 meas ac gain_vss find ground_gain at=$reference
+set gain_vss = $&gain_vss
 
 * GAIN FROM VDD WITH A TRACKING REFERENCE
 * The reference follows vdd/2, as an unfiltered column reference would.
@@ -50,11 +53,13 @@ alter @vreference[acmag] = 0.5
 ac lin 3 900 1.1k
 let tracking_gain = mag(v(sample))
 meas ac gain_tracking find tracking_gain at=$reference
+set gain_tracking = $&gain_tracking
 
 * REJECTION
-let vdd_db = 20*log10(gain_signal/gain_vdd)
-let vss_db = 20*log10(gain_signal/gain_vss)
-let vdd_tracking_db = 20*log10(gain_signal/gain_tracking)
+* Each run leaves its measure in its own plot, so the levels travel as variables.
+let vdd_db = 20*log10($gain_signal/$gain_vdd)
+let vss_db = 20*log10($gain_signal/$gain_vss)
+let vdd_tracking_db = 20*log10($gain_signal/$gain_tracking)
 echo "vdd_db = $&vdd_db"
 echo "vss_db = $&vss_db"
 echo "vdd_tracking_db = $&vdd_tracking_db"

@@ -7,10 +7,11 @@ from pathlib import Path
 SPICEINIT_LINES = ("set num_threads=1", "set ngbehavior=hsa")
 
 # A failed operating point is followed by ngspice's transient fallback, which exits 0,
-# so the log is searched for these as well as for errors.
+# so the log is searched for these as well as for errors. Words are matched whole, so a
+# file name that merely contains one, such as a test's folder, does not fail a run.
 FAILURE_PATTERN = re.compile(
-    r"error|singular|timestep too small|source stepping failed|transient op"
-    r"|iteration limit|no convergence|aborted|not available|could not find",
+    r"\berror\b|\bsingular\b|timestep too small|source stepping failed|transient op"
+    r"|iteration limit|no convergence|\baborted\b|not available|could not find",
     re.IGNORECASE,
 )
 
@@ -30,7 +31,15 @@ def prepare_folder(folder):
 
 
 def failure_lines(output):
-    return [line.strip() for line in output.splitlines() if FAILURE_PATTERN.search(line)]
+    """Lines that report a failure, each joined to the line it introduces when it ends in a colon."""
+    lines = [line.strip() for line in output.splitlines()]
+    failures = []
+    for index, line in enumerate(lines):
+        if not FAILURE_PATTERN.search(line):
+            continue
+        following = next((text for text in lines[index + 1:] if text), "")
+        failures.append(f"{line} {following}" if line.endswith(":") and following else line)
+    return failures
 
 
 def run_deck(deck, log=None):

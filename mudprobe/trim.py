@@ -1,0 +1,263 @@
+"""Trim search of the low corner, run by signoff as the trim command bench."""
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from mudprobe import corner, ngspice, raw
+
+CODES = tuple(range(8))
+UNTRIMMED_CODE = 4
+
+RB_CURRENT_A = 1e-6
+RB_TOLERANCE = 0.5
+IN_OFFSET_LIMIT_V = 1e-3
+TRIM_LEVEL_TOLERANCE = 0.1
+VDD_TOLERANCE_V = 1e-3
+
+START_HZ = 0.01
+STOP_HZ = 10e3
+POINTS_PER_DECADE = 50
+
+FIXTURE = Path(__file__).resolve().parent.parent / "bench" / "fixture.spice"
+RB_CURRENT = "@r.xdut.xbias.xrb1.rbody[i]"
+CHECK_MARK = "trim_check"
+
+VDD_PARAM_PATTERN = re.compile(r"^\s*\.param\b.*\bvdd\s*=", re.IGNORECASE | re.MULTILINE)
+CHECK_PATTERN = re.compile(rf"^{CHECK_MARK}\s+(\w+)\s+(\S+)\s*$", re.MULTILINE)
+
+
+class TrimError(Exception):
+    """A code whose simulation, operating point or corner cannot be trusted."""
+
+
+@dataclass(frozen=True)
+class Settings:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+
+
+def settings_from(environ):
+    """Run settings from the SIGNOFF_ variables, with paths taken from the current folder."""
+    missing = [
+        name
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+        if not environ.get(name)
+    ]
+    if missing:
+        raise TrimError(f"environment lacks {', '.join(missing)}; signoff sets them")
+
+    header = Path(environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise TrimError(f"{path} does not exist")
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise TrimError(f"SIGNOFF_VDD holds '{environ['SIGNOFF_VDD']}', not a voltage") from None
+
+    return Settings(
+        header=header,
+        netlist=netlist,
+        folder=Path(environ["SIGNOFF_DIR"]).resolve(),
+        corner=environ.get("SIGNOFF_CORNER", ""),
+        vdd=vdd,
+    )
+
+
+# DECK
+
+def deck_name(code):
+    return f"trim_code{code}"
+
+
+def deck_title(code):
+    return f"mudprobe trim code {code}"
+
+
+def deck_text(code, settings):
+    # The supply comes from the header when it sets vdd, so a corner's header and the
+    # deck never disagree; the operating-point check holds v(vdd) to SIGNOFF_VDD.
+    header_text = settings.header.read_text(errors="replace")
+    vdd_line = "" if VDD_PARAM_PATTERN.search(header_text) else f".param vdd={settings.vdd!r}\n"
+    raw_name = deck_name(code) + ".raw"
+
+    return f"""* {deck_title(code)}
+.include "{settings.header}"
+.include "{settings.netlist}"
+{vdd_line}.include "{FIXTURE}"
+
+* SUPPLY AND PINS
+vground vss 0 0
+vsupply vdd vss {{vdd}}
+vreference vref_source vss {{vdd/2}}
+vsettle settle_source vss {{vdd}}
+vsignal sig vss dc 0 ac 1
+
+.save v(sample) v(sig) v(in) v(vref) v(vdd) v(vss) v(trim0) v(trim1) v(trim2) {RB_CURRENT}
+
+.control
+set filetype=binary
+
+* CODE
+alterparam code={code}
+reset
+
+* OPERATING POINT
+op
+let rb_current = {RB_CURRENT}
+let in_offset = v(in) - v(vref)
+let supply = v(vdd) - v(vss)
+let trim0_level = v(trim0) - v(vss)
+let trim1_level = v(trim1) - v(vss)
+let trim2_level = v(trim2) - v(vss)
+echo "{CHECK_MARK} rb_current $&rb_current"
+echo "{CHECK_MARK} in_offset $&in_offset"
+echo "{CHECK_MARK} supply $&supply"
+echo "{CHECK_MARK} trim0_level $&trim0_level"
+echo "{CHECK_MARK} trim1_level $&trim1_level"
+echo "{CHECK_MARK} trim2_level $&trim2_level"
+
+* RESPONSE
+ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}
+write {raw_name} v(sample) v(sig)
+.endc
+
+.end
+"""
+
+
+# OPERATING POINT
+
+def printed_checks(output):
+    checks = {}
+    for name, value in CHECK_PATTERN.findall(output):
+        try:
+            checks[name] = float(value)
+        except ValueError:
+            raise TrimError(f"printed {name} as '{value}', not a number") from None
+    return checks
+
+
+def check_operating_point(code, checks, vdd):
+    """Raise on an operating point that is not the intended one at this corner and code."""
+    expected = ("rb_current", "in_offset", "supply", "trim0_level", "trim1_level", "trim2_level")
+    missing = [name for name in expected if name not in checks]
+    if missing:
+        raise TrimError(f"ngspice printed no {', '.join(missing)} from the operating point")
+
+    supply = checks["supply"]
+    if abs(supply - vdd) > VDD_TOLERANCE_V:
+        raise TrimError(f"supply is {supply:.4g} V, not SIGNOFF_VDD = {vdd:g} V")
+
+    current = abs(checks["rb_current"])
+    if abs(current - RB_CURRENT_A) > RB_TOLERANCE * RB_CURRENT_A:
+        raise TrimError(
+            f"R_B current is {current * 1e6:.3g} uA, off 1 uA by more than half "
+            "(operating point failed or bias dead)"
+        )
+
+    offset = checks["in_offset"]
+    if not abs(offset) <= IN_OFFSET_LIMIT_V:
+        raise TrimError(f"v(in) - vref is {offset * 1e3:.3g} mV, beyond 1 mV (clamp not holding in)")
+
+    for bit in range(3):
+        level = checks[f"trim{bit}_level"]
+        wanted = vdd if code >> bit & 1 else 0.0
+        if abs(level - wanted) > TRIM_LEVEL_TOLERANCE * vdd:
+            raise TrimError(f"trim{bit} sits at {level:.3g} V, not {wanted:g} V, so the code was not applied")
+
+
+# ONE CODE
+
+def measure_code(code, settings, run=None):
+    """Low corner at one code, from a fresh deck and a fresh raw file."""
+    run = run or ngspice.run_deck
+    name = deck_name(code)
+    deck = settings.folder / f"{name}.spice"
+    raw_file = settings.folder / f"{name}.raw"
+    log = settings.folder / f"{name}.log"
+
+    # Delete the last run's raw file first, because ngspice can stop without writing one.
+    settings.folder.mkdir(parents=True, exist_ok=True)
+    for stale in (raw_file, log):
+        stale.unlink(missing_ok=True)
+    deck.write_text(deck_text(code, settings))
+
+    try:
+        output = run(deck, log)
+    except ngspice.SimulationError as error:
+        raise TrimError(f"code {code}: {error}") from None
+
+    try:
+        check_operating_point(code, printed_checks(output), settings.vdd)
+    except TrimError as error:
+        raise TrimError(f"code {code}: {error} (log {log})") from None
+
+    try:
+        plot = raw.read_plot(raw_file)
+        if plot.title.lstrip("* ").strip() != deck_title(code):
+            raise TrimError(f"raw file {raw_file} is from '{plot.title}', not this run")
+        frequency, response = corner.channel_response(plot)
+        check_sweep(frequency)
+        return corner.low_corner(frequency, response)
+    except (raw.RawFileError, corner.MeasureError, TrimError) as error:
+        raise TrimError(f"code {code}: {error}") from None
+
+
+def check_sweep(frequency):
+    decades = math.log10(STOP_HZ / START_HZ)
+    if frequency.size < decades * POINTS_PER_DECADE:
+        raise TrimError(f"sweep holds {frequency.size} points, fewer than {POINTS_PER_DECADE} a decade")
+    if frequency[0] > START_HZ * 1.001 or frequency[-1] < STOP_HZ * 0.999:
+        raise TrimError(f"sweep runs {frequency[0]:g} to {frequency[-1]:g} Hz, short of {START_HZ:g} to {STOP_HZ:g} Hz")
+
+
+# SEARCH
+
+def search(settings, run=None):
+    """Corner at every code and the code nearest the target."""
+    f_low = {}
+    for code in CODES:
+        f_low[code] = measure_code(code, settings, run)
+    try:
+        chosen = corner.pick_code(f_low)
+    except corner.MeasureError as error:
+        raise TrimError(str(error)) from None
+    return chosen, f_low
+
+
+def figure_lines(chosen, f_low):
+    lines = [
+        f"f_low_hz = {f_low[chosen]:.6g}",
+        f"f_low_untrimmed_hz = {f_low[UNTRIMMED_CODE]:.6g}",
+        f"code = {chosen}",
+    ]
+    lines += [f"f_low_code{code}_hz = {f_low[code]:.6g}" for code in CODES]
+    return lines
+
+
+def main(environ=None):
+    environ = os.environ if environ is None else environ
+    where = f" at {environ['SIGNOFF_CORNER']}" if environ.get("SIGNOFF_CORNER") else ""
+    try:
+        settings = settings_from(environ)
+        chosen, f_low = search(settings)
+    except TrimError as error:
+        print(f"trim search failed{where}: {error}", file=sys.stderr)
+        return 1
+
+    for line in figure_lines(chosen, f_low):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+* ideal stand-ins for the mudprobe cells
+
+* BIAS
+* R_B carries vdd / (0.8 Mohm + rb_body), 1 uA at 1.8 V with rb_body = 1 Mohm, through the element
+* name that the trim deck probes.
+.subckt mudprobe_bias vdd vss pb nb
+rtop vdd pb 800k
+xrb1 pb vss stand_in_resistor
+rnb_top vdd nb 2.16meg
+rnb nb vss 1meg
+.ends mudprobe_bias
+
+.subckt stand_in_resistor r0 r1
+rbody r0 r1 {rb_body}
+.ends stand_in_resistor
+
+* CLAMP
+* Conductance (8 + code) / 12 of 1 / 50 Mohm, so f_low is (8 + code) / 12 x 3.183 Hz with 1 nF.
+.subckt mudprobe_clamp vss inp vref nb trim0 trim1 trim2 settle_n
+bclamp inp vref i = v(inp, vref) * (8 + (v(trim0) + 2*v(trim1) + 4*v(trim2)) / {vdd}) / (12 * 50e6)
+ileak vref inp dc {clamp_leak}
+.ends mudprobe_clamp
+
+* OP-AMP
+.subckt mudprobe_opamp vdd vss inp inn out pb
+eamp out vss inp inn 1e5
+.ends mudprobe_opamp
+
+* DIVIDER
+.subckt mudprobe_divider out fb vref vss
+rtwo out fb 495k
+rone fb vref 5k
+.ends mudprobe_divider

@@ -17,7 +17,8 @@ vreference vref_source vss dc {vdd/2} exp(0 {vdd/2} 0 {reference_tau} 1e3 {refer
 vsettle settle_source vss dc {vdd} pwl(0 0 {release} 0 {release+1u} {vdd})
 vsignal sig vss dc 0 sin(0 25u 1k {signal_start})
 
-.save v(sample) v(sig) v(vdd) v(in) v(vref) i(vsupply)
+.save v(sample) v(sig) v(vdd) v(in) v(vref) i(vsupply) v(xdut.xopamp.tail)
+.save @m.xdut.xopamp.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 
@@ -58,11 +59,18 @@ meas tran mean_power avg supply_power from=260m to=270m
 let power_uw = 1e6*mean_power
 echo "power_uw = $&power_uw"
 
+* TAIL HEADROOM
+* Supply less the tail's source-drain voltage and its saturation voltage, from the kit model
+let tail_margin = v(vdd) - v(xdut.xopamp.tail) - abs(@m.xdut.xopamp.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran headroom_v avg tail_margin from=260m to=270m
+
 * STATE AT THE WINDOW
 let input_offset = v(in) - v(vref)
 meas tran input_error avg input_offset from=260m to=270m
+let input_error_mv = 1e3*abs(input_error)
+echo "input_error_mv = $&input_error_mv"
 meas tran output_mean avg v(sample) from=260m to=270m
-echo "input error $&input_error V, output mean $&output_mean V, drift $&slope V/s"
+echo "output mean $&output_mean V, drift $&slope V/s"
 
 .endc
 

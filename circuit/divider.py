@@ -1,6 +1,7 @@
 """Writes circuit/divider.spice, the 100-unit res_high_po feedback divider."""
 
 import pathlib
+import sys
 
 UNIT = "sky130_fd_pr__res_high_po w=1.41 l=20"
 R2_UNITS = 99
@@ -36,4 +37,7 @@ def netlist():
 
 
 if __name__ == "__main__":
-    pathlib.Path(__file__).with_name("divider.spice").write_text(netlist())
+    default = pathlib.Path(__file__).with_name("divider.spice")
+    target = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else default
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(netlist())

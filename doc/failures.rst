@@ -1,0 +1,43 @@
+Design failures
+===============
+
+We keep a short note for each design or bench failure met while building the channel, with its cause and the fix that stands.
+
+Bias start-up pull-up had no model at ss
+----------------------------------------
+
+The start-up pull-up was first a chain of pfet_01v8 devices of W = 0.42 um and L = 20 um. The kit has no model bin for that size at the ss corner, so every run at ss_cold stopped with "could not find a valid modelname". We made the chain six devices of L = 15 um in series, which keeps the pull-up current near 0.1 uA and has a bin at every corner.
+
+Clamp unit near moderate inversion doubled R_p
+----------------------------------------------
+
+A first clamp unit of W = 2 um and L = 1 um ran close to moderate inversion, and drain-induced barrier lowering in the replica diode raised its current for a given gate voltage. R_p came out about twice the value that the count ratio predicts. The unit is now W = 8 um and L = 8 um, deep in weak inversion at about 9 nA, and R_p follows 16 x 17 x Ut / I_rep.
+
+Start-up state held by .ic
+--------------------------
+
+The first start-up bench set pb and nb with .ic lines. ngspice also holds .ic nodes in the operating point, so the design current read before the transients was that of the forced state. The zero-current state is now set by 1 fF capacitors with initial voltages, which act only in a uic transient.
+
+PWL sources had no DC value
+---------------------------
+
+Supply and reference sources written as pwl alone are at their first point (0 V) in the operating point. The operating point then found a dead channel. Each such source now carries dc {vdd} or dc {vdd/2} beside its waveform.
+
+Measures and comparisons in control blocks
+------------------------------------------
+
+Three ngspice traps voided the first bench runs.
+
+- A vector from the operating-point plot is gone once a transient runs, so a threshold written as $&threshold in a later measure had no value. The threshold now travels as a variable set right after the operating point.
+- The characters < and > in a control-block let line are output redirection. The comparisons are now written with lt, gt and and.
+- A measure lives in the plot of its analysis. The supply-rejection bench runs four AC analyses, so each gain is copied into a variable before the next run.
+
+Start-up time taken at a numerical spike
+----------------------------------------
+
+From a uic start, the R_B current showed a spike of a few nanoseconds above 90% of its design value while the supply was still at 1 mV. Taking the first upward crossing printed 0.007 us. The bench now takes the last upward crossing and prints nothing unless the current still stands above 90% at the end of the run.
+
+Reference drift after release
+-----------------------------
+
+The column reference still rises by about 18 uV/ms when settle_n is released 250 ms after power-up. The output carries 99 times that, about 1 V/s of drift across the gain window. The tran bench removes the window's linear drift before it fits the sine, and the gain agrees with the AC bench within 0.01 dB at tt.

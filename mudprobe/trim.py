@@ -16,6 +16,7 @@ RB_CURRENT_A = 1e-6
 RB_TOLERANCE = 0.5
 IN_OFFSET_LIMIT_V = 1e-3
 TRIM_LEVEL_TOLERANCE = 0.1
+LEG_NODE = "v(xdut.xclamp.vg)"
 VDD_TOLERANCE_V = 1e-3
 
 START_HZ = 0.01
@@ -101,7 +102,7 @@ vreference vref_source vss {{vdd/2}}
 vsettle settle_source vss {{vdd}}
 vsignal sig vss dc 0 ac 1
 
-.save v(sample) v(sig) v(in) v(vref) v(vdd) v(vss) v(trim0) v(trim1) v(trim2) {RB_CURRENT}
+.save v(sample) v(sig) v(in) v(vref) v(vdd) v(vss) v(trim0) v(trim1) v(trim2) {LEG_NODE} {RB_CURRENT}
 
 .control
 set filetype=binary
@@ -118,12 +119,14 @@ let supply = v(vdd) - v(vss)
 let trim0_level = v(trim0) - v(vss)
 let trim1_level = v(trim1) - v(vss)
 let trim2_level = v(trim2) - v(vss)
+let leg_top = {LEG_NODE} - v(vss)
 echo "{CHECK_MARK} rb_current $&rb_current"
 echo "{CHECK_MARK} in_offset $&in_offset"
 echo "{CHECK_MARK} supply $&supply"
 echo "{CHECK_MARK} trim0_level $&trim0_level"
 echo "{CHECK_MARK} trim1_level $&trim1_level"
 echo "{CHECK_MARK} trim2_level $&trim2_level"
+echo "{CHECK_MARK} leg_top $&leg_top"
 
 * RESPONSE
 ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}
@@ -148,7 +151,7 @@ def printed_checks(output):
 
 def check_operating_point(code, checks, vdd):
     """Raise on an operating point that is not the intended one at this corner and code."""
-    expected = ("rb_current", "in_offset", "supply", "trim0_level", "trim1_level", "trim2_level")
+    expected = ("rb_current", "in_offset", "supply", "trim0_level", "trim1_level", "trim2_level", "leg_top")
     missing = [name for name in expected if name not in checks]
     if missing:
         raise TrimError(f"ngspice printed no {', '.join(missing)} from the operating point")
@@ -177,8 +180,11 @@ def check_operating_point(code, checks, vdd):
 
 # ONE CODE
 
-def measure_code(code, settings, run=None):
-    """Low corner at one code, from a fresh deck and a fresh raw file."""
+def measure_code(code, settings, run=None, legs=None):
+    """Low corner at one code, from a fresh deck and a fresh raw file.
+
+    The voltage across the trim legs at this code goes into legs, where one is given.
+    """
     run = run or ngspice.run_deck
     name = deck_name(code)
     deck = settings.folder / f"{name}.spice"
@@ -197,9 +203,12 @@ def measure_code(code, settings, run=None):
         raise TrimError(f"code {code}: {error}") from None
 
     try:
-        check_operating_point(code, printed_checks(output), settings.vdd)
+        checks = printed_checks(output)
+        check_operating_point(code, checks, settings.vdd)
     except TrimError as error:
         raise TrimError(f"code {code}: {error} (log {log})") from None
+    if legs is not None:
+        legs[code] = checks["leg_top"]
 
     try:
         plot = raw.read_plot(raw_file)
@@ -222,11 +231,11 @@ def check_sweep(frequency):
 
 # SEARCH
 
-def search(settings, run=None):
+def search(settings, run=None, legs=None):
     """Corner at every code and the code nearest the target."""
     f_low = {}
     for code in CODES:
-        f_low[code] = measure_code(code, settings, run)
+        f_low[code] = measure_code(code, settings, run, legs)
     try:
         chosen = corner.pick_code(f_low)
     except corner.MeasureError as error:
@@ -234,13 +243,15 @@ def search(settings, run=None):
     return chosen, f_low
 
 
-def figure_lines(chosen, f_low):
+def figure_lines(chosen, f_low, legs=None):
     lines = [
         f"f_low_hz = {f_low[chosen]:.6g}",
         f"f_low_untrimmed_hz = {f_low[UNTRIMMED_CODE]:.6g}",
         f"code = {chosen}",
     ]
     lines += [f"f_low_code{code}_hz = {f_low[code]:.6g}" for code in CODES]
+    if legs:
+        lines.append(f"leg_vds_v = {min(legs.values()):.6g}")
     return lines
 
 
@@ -249,12 +260,13 @@ def main(environ=None):
     where = f" at {environ['SIGNOFF_CORNER']}" if environ.get("SIGNOFF_CORNER") else ""
     try:
         settings = settings_from(environ)
-        chosen, f_low = search(settings)
+        legs = {}
+        chosen, f_low = search(settings, legs=legs)
     except TrimError as error:
         print(f"trim search failed{where}: {error}", file=sys.stderr)
         return 1
 
-    for line in figure_lines(chosen, f_low):
+    for line in figure_lines(chosen, f_low, legs):
         print(line)
     return 0
 

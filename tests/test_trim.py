@@ -66,7 +66,9 @@ def test_command_prints_every_figure(ideal_run):
 
     assert completed.returncode == 0, completed.stderr
     names = list(figures(completed.stdout))
-    assert names == ["f_low_hz", "f_low_untrimmed_hz", "code"] + [f"f_low_code{code}_hz" for code in range(8)]
+    assert names == ["f_low_hz", "f_low_untrimmed_hz", "code"] + [f"f_low_code{code}_hz" for code in range(8)] + [
+        "leg_vds_v"
+    ]
 
 
 def test_command_measures_each_code(ideal_run):
@@ -213,6 +215,7 @@ GOOD_CHECKS = {
     "trim0_level": 0.0,
     "trim1_level": 0.0,
     "trim2_level": 1.8,
+    "leg_top": 0.45,
 }
 
 
@@ -259,3 +262,10 @@ def test_failure_lines_join_the_line_they_introduce():
 def test_failure_lines_ignore_names_that_contain_a_word():
     assert ngspice.failure_lines('binary raw file "/tmp/test_errors0/trim_code0.raw"') == []
     assert ngspice.failure_lines("Note: Transient op started") == ["Note: Transient op started"]
+
+
+def test_command_prints_the_lowest_leg_voltage(ideal_run):
+    _, completed = ideal_run
+
+    # The stand-in clamp halves vref onto its leg node.
+    assert figures(completed.stdout)["leg_vds_v"] == pytest.approx(0.45, rel=0.01)

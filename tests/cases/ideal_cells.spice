@@ -19,6 +19,8 @@ rbody r0 r1 {rb_body}
 .subckt mudprobe_clamp vss inp vref nb trim0 trim1 trim2 settle_n
 bclamp inp vref i = v(inp, vref) * (8 + (v(trim0) + 2*v(trim1) + 4*v(trim2)) / {vdd}) / (12 * 50e6)
 ileak vref inp dc {clamp_leak}
+rleg_top vref vg 1meg
+rleg_bottom vg vss 1meg
 .ends mudprobe_clamp
 
 * OP-AMP

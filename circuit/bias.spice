@@ -59,6 +59,12 @@ xpull6 kick vss pull5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd
 xsense kick nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinject pb kick nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* PB DECOUPLING
+* About 14 pF of gate from pb to vdd, so the pb copies hold their gate-source voltage
+* through a supply step; supply ripple at 1 MHz reaches out through them otherwise.
+xdecouple_pb1 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdecouple_pb2 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
 * WIRE LOADS
 * pb and nb run to every block of the channel
 cwire_pb pb vss 60f

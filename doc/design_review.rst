@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of the channel was reviewed against the specification before the first circuit, and a second reading of the plan added two cases. Each finding is kept here with its failing case, its severity, the fix and the run that covers it. A finding marked open names the step of the plan's schedule that will close it (step 2 is corners, mismatch, layout and faults, step 3 the model and datasheet).
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 1
+     - A pfet_01v8 input pair needs its source near 1.7 V at ss_cold with the gates at 0.81 V, so the tail leaves saturation.
+     - serious
+     - The pair is pfet_01v8_lvt in wells tied to the tail, 16 units of W = 24 um and L = 7 um a side, 6 uA of tail.
+     - tran prints headroom_v and the project row tail_headroom holds it at 0.15 V or more at every corner; the openloop bench prints it for the op-amp alone; gain_1k and f_high run at ss_cold.
+     - delivered
+   * - 2
+     - A pfet_01v8 replica under vref leaves the nb legs no headroom at ss_cold, so the code no longer sets R_p.
+     - serious
+     - Mp, the replica and the settle switch are pfet_01v8_lvt, and the replica is one diode.
+     - The trim bench prints f_low at every code and leg_vds_v, the lowest voltage across the legs, which the project row trim_legs holds at 0.1 V or more at every corner.
+     - delivered
+   * - 3
+     - Mp and a replica of different W/L sit in different model bins, so R_p is off by about 75 times.
+     - moderate
+     - Mp and the replica are one W = 8 um, L = 8 um lvt unit, 16 in series and 17 in parallel.
+     - The trim bench prints f_low_untrimmed_hz at every corner and the code it picks.
+     - delivered
+   * - 4
+     - A tran deck that starts from an operating point never charges the electrode, and recovery without help takes seconds.
+     - serious
+     - settle_n drives an lvt switch from in to vref. The tran bench powers up from 0 V with the electrode holding vdc and releases settle_n with a 1 us edge.
+     - function rows at vdc = -0.2 and +0.2 V at every corner; the settle bench prints recovery_ms after a -200 mV step, a +200 mV step and power-up.
+     - delivered
+   * - 5
+     - The start-up row passes with the start-up path removed, because a supply ramp seeds the loop, and a settling time passes a dead bias.
+     - moderate
+     - time_us is the time after which the R_B current stays above 90% of its design value, printed from a 10 us ramp and from the zero-current state, and absent when the current ends below.
+     - The startup bench at every corner. The planted fault with the start-up path removed is open (step 2).
+     - partly open
+   * - 6
+     - A failed operating point silently becomes a short transient, so AC figures can come from a dead channel.
+     - moderate
+     - The fixture sets nodesets for pb, nb, in and out. Every deck that starts from an operating point moves its measuring frequency or time out of range when the R_B current is off by more than half or in is more than 1 mV from vref. The trim command checks the same and exits non-zero.
+     - A recorded pair of ac runs on copies of the project (runs/op_check.md); the trim tests plant a dead bias and a clamp pulled off vref.
+     - delivered
+   * - 7
+     - A model error printed with its sign passes the dB row, and a model at code 4 misses the trimmed corner.
+     - moderate
+     - gain_error_db is a magnitude, and the model takes the clamp at the code that the trim search picks.
+     - Measurement tests with a model 0.5 dB high and 0.5 dB low, and the model's f_low against trim.f_low_hz.
+     - open (step 3)
+   * - 8
+     - One narrow R1 unit costs about 0.55 dB of gain at 3 sigma.
+     - moderate
+     - The divider is 100 res_high_po units of W = 1.41 um and L = 20 um.
+     - make gain-mismatch, 300 samples of the ac bench, 3 sigma of gain within 0.45 dB.
+     - open (step 2)
+   * - 9
+     - The loop-gain share of the gain budget needed 93 dB of open-loop gain.
+     - minor
+     - The budget carries 0.09 dB with A0 of 80 dB or more at every corner.
+     - The openloop bench prints a0_db at every corner. The model bench's block run is open (step 3).
+     - partly open
+   * - 10
+     - The supply-rejection rows hold only for a quiet reference, since vref reaches the input one to one.
+     - minor
+     - The column's reference must reject supply ripple by 53 dB or more at 1 kHz.
+     - The psrr bench prints vdd_tracking_db with a reference that follows vdd/2. The datasheet statement is open (step 3).
+     - partly open
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 11
+     - A real column reference filtered to reject supply ripple rises with about 36 ms. Released after 1 ms, settle_n leaves in near vdc while vref climbs, and the output sits at a rail for about 2 s.
+     - serious
+     - settle_n must stay low until vref is within 1 mV of its final value and for at least 1 ms after that (port table of the README).
+     - The tran bench's reference rises with 36 ms and settle_n is released at 250 ms. The project row settled_after_release holds the mean of in - vref over the gain window within 1 mV at every corner.
+     - delivered
+   * - 12
+     - A model that holds the electrode's 1 nF inside it doubles the low corner once the system bench adds its own electrode.
+     - moderate
+     - The model has the channel's analog ports with R_p and C_in from in to vref and no electrode capacitor. It runs in the same electrode fixture and its low corner is compared with the transistors'.
+     - The model bench, with the rule on the pending list until it exists.
+     - open (step 3)

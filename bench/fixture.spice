@@ -14,7 +14,7 @@
 xdut vdd vss in vref out trim0 trim1 trim2 settle_n mudprobe
 
 * ELECTRODE
-velectrode sig electrode {vdc}
+velectrode electrode sig {vdc}
 celectrode electrode in 1n
 
 * LOAD
@@ -34,4 +34,8 @@ rtrim2 trim2_level trim2 1k
 rsettle settle_source settle_n 1k
 
 * OPERATING POINT
-.nodeset v(xdut.pb)={vdd-1.08} v(xdut.nb)=0.57 v(in)={vdd/2} v(out)={vdd/2}
+* ngspice takes nodesets as initial voltages in a uic transient, so a deck that powers
+* up from 0 V sets nodeset_scale to 0.
+.param nodeset_scale=1
+.nodeset v(xdut.pb)={nodeset_scale*(vdd-1.08)} v(xdut.nb)={nodeset_scale*0.57}
++ v(in)={nodeset_scale*vdd/2} v(out)={nodeset_scale*vdd/2}

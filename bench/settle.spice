@@ -47,6 +47,7 @@ end
 * AFTER POWER-UP
 * Every node starts at 0 V and settle_n is high from the start, so `in` charges through Mp alone.
 alterparam power_up=1
+alterparam nodeset_scale=0
 reset
 tran 100u 6 uic
 let input_error = abs(v(in) - v(vref))

@@ -29,7 +29,7 @@ xdivider out fb vref vss mudprobe_divider
 vinject out amp dc 0 ac 1
 
 * ELECTRODE
-velectrode sig electrode {vdc}
+velectrode electrode sig {vdc}
 celectrode electrode in 1n
 
 * LOAD

@@ -35,6 +35,8 @@ if abs(design_current - 1e-6) gt 0.5e-6
 end
 
 * FROM A SUPPLY RAMP
+alterparam nodeset_scale=0
+reset
 * The last upward crossing is taken, because the uic start gives R_B a spike of a few
 * nanoseconds before the supply is up. A run that ends below 90% prints no value.
 tran 0.05u 200u uic

@@ -10,6 +10,7 @@
 .param signal_start=255m
 .param window_start=260m
 .param window_stop=270m
+.param nodeset_scale=0
 
 vground vss 0 0
 vsupply vdd vss dc {vdd} pwl(0 0 10u {vdd})
@@ -24,6 +25,10 @@ vsignal sig vss dc 0 sin(0 25u 1k {signal_start})
 
 * POWER-UP FROM 0 V
 tran 20u 270m uic
+
+* ELECTRODE CHARGE
+* in starts at vdc, so the clamp and settle switch really carry the electrode's charge.
+meas tran in_start find v(in) at=5u
 
 * WHOLE-CYCLE FIT
 * Ten cycles are projected on sine and cosine, after the output's linear drift over the

@@ -46,3 +46,13 @@ Supply ripple through the pb copies
 -----------------------------------
 
 The first channel left 7.3 mVpp of the 1 MHz supply square on the sampling capacitor at tt, against the 4 mVpp stretch goal. pb carried only its wire capacitance to vss, so a supply edge moved the gate-source voltage of every pb copy, and the second-stage load pushed that current into out. Two pfet_01v8 gates of W = 40 um and L = 20 um now hold pb to vdd (about 14 pF). The ripple fell to 1.9 mVpp, and the bias start-up time rose from 13 us to 31 us at ss_cold, inside its 100 us limit.
+
+Nodesets taken as initial voltages
+----------------------------------
+
+The fixture's nodesets for pb, nb, in and out are meant for the operating point. ngspice also takes them as the initial voltages of a uic transient, so the tran bench did not power up from 0 V. in started at 0.5 V whatever the electrode held, and the start-up and power-up recovery runs began with the bias half on. The nodesets are now scaled by nodeset_scale, which the tran bench and the uic runs of the startup and settle benches set to 0. The power-up recovery without settle_n grew from 0.18 s to 1.34 s at tt, and in now starts at vdc.
+
+Electrode source the wrong way round
+------------------------------------
+
+The electrode source was written from sig to electrode, so the electrode sat at -vdc. The function rows take vdc at -0.2 and +0.2 V, so they were not affected. The source now runs from electrode to sig, and the tran bench prints in_start, the input 5 us after power-up, which equals vdc.

@@ -55,4 +55,4 @@ The fixture's nodesets for pb, nb, in and out are meant for the operating point.
 Electrode source the wrong way round
 ------------------------------------
 
-The electrode source was written from sig to electrode, so the electrode sat at -vdc. The function rows take vdc at -0.2 and +0.2 V, so they were not affected. The source now runs from electrode to sig, and the tran bench prints in_start, the input 5 us after power-up, which equals vdc.
+The electrode source was written from sig to electrode, so the electrode sat at -vdc. The function rows take vdc at -0.2 and +0.2 V, so they were not affected. The source now runs from electrode to sig, and the tran bench prints in_start, the input 5 us after power-up, which lies within 3 mV of vdc.

@@ -45,7 +45,7 @@ The column reference still rises by about 18 uV/ms when settle_n is released 250
 Supply ripple through the pb copies
 -----------------------------------
 
-The first channel left 7.3 mVpp of the 1 MHz supply square on the sampling capacitor at tt, against the 4 mVpp stretch goal. pb carried only its wire capacitance to vss, so a supply edge moved the gate-source voltage of every pb copy, and the second-stage load pushed that current into out. Two pfet_01v8 gates of W = 40 um and L = 20 um now hold pb to vdd (about 14 pF). The ripple fell to 1.9 mVpp, and the bias start-up time rose from 13 us to 31 us at ss_cold, inside its 100 us limit.
+The first channel left 7.3 mVpp of the 1 MHz supply square on the sampling capacitor at tt, against the 4 mVpp stretch goal. pb carried only its wire capacitance to vss, so a supply edge moved the gate-source voltage of every pb copy, and the second-stage load pushed that current into out. Two pfet_01v8 gates of W = 40 um and L = 20 um now hold pb to vdd (about 14 pF). The ripple fell to 1.9 mVpp. The start-up path must now also charge the decoupling, and the bias still reaches 90% of its current within 22 us at ss_cold.
 
 Nodesets taken as initial voltages
 ----------------------------------

@@ -69,8 +69,8 @@ Figures from the last whole run, `signoff run signoff/mudprobe.toml`, on schemat
 | power | tran.power_uw | 60 uW max | 37.0 uW | tt | schematic | `signoff sim signoff/mudprobe.toml tran --corner tt` |
 | supply_ripple | ripple.out_mvpp | 4 mVpp max (stretch) | 1.88 mVpp | tt | schematic | `signoff sim signoff/mudprobe.toml ripple --corner tt` |
 | stability | stability.phase_margin_deg | 60 deg min | 93.3 deg | ss_cold | schematic | `signoff sim signoff/mudprobe.toml stability` |
-| startup | startup.time_us | 100 us max | 31.5 us | ss_cold | schematic | `signoff sim signoff/mudprobe.toml startup` |
-| clamp_recovery | settle.recovery_ms | printed only | 527 ms | ss_cold | schematic | `signoff sim signoff/mudprobe.toml settle` |
+| startup | startup.time_us | 100 us max | 21.6 us | ss_cold | schematic | `signoff sim signoff/mudprobe.toml startup` |
+| clamp_recovery | settle.recovery_ms | printed only | 1534 ms (after power-up) | ss_cold | schematic | `signoff sim signoff/mudprobe.toml settle` |
 | model_gain | model.gain_error_db | 0.3 dB max | no value, model not built | | | |
 | tail_headroom (own) | tran.headroom_v | 0.15 V min | 0.157 V | ss_cold | schematic | `signoff sim signoff/mudprobe.toml tran` |
 | settled_after_release (own) | tran.input_error_mv | 1 mV max | 0.264 mV | ff_hot | schematic | `signoff sim signoff/mudprobe.toml tran` |

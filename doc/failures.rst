@@ -56,3 +56,18 @@ Electrode source the wrong way round
 ------------------------------------
 
 The electrode source was written from sig to electrode, so the electrode sat at -vdc. The function rows take vdc at -0.2 and +0.2 V, so they were not affected. The source now runs from electrode to sig, and the tran bench prints in_start, the input 5 us after power-up, which lies within 3 mV of vdc.
+
+Mirror length beyond the model bins
+-----------------------------------
+
+An op-amp mirror device of L = 22 um stopped with "could not find a valid modelname", because the kit's nfet_01v8 bins end at L = 20 um. The mirror's flicker noise, which dominates the op-amp's, falls only with L, so each mirror leg is now two W = 8 um, L = 20 um units in series.
+
+Inner nets and plots in the open-loop bench
+-------------------------------------------
+
+The first open-loop bench read v(tail) and saved too few vectors, so every figure failed. Inner nets need their instance path (v(xopamp.tail)), and a value taken at the operating point must be read from its own plot once an AC plot is current.
+
+Raw file title in the trim search
+---------------------------------
+
+The trim search checks that each raw file carries the title of the deck that should have written it. ngspice keeps the deck's leading "* " in that title, so the first comparison rejected every code. The check now strips it before comparing.

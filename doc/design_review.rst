@@ -106,10 +106,10 @@ Cases of the second reading
 Changes from the plan
 ---------------------
 
-The first cut departs from the plan's sizing in a few places. Each change keeps every limit and was run at all three corners in the whole sign-off run.
+The first cut departs from the plan's sizing in a few places. Each change keeps every limit in the whole sign-off run (`signoff run signoff/mudprobe.toml`, schematic netlists, all three corners). The figures below come from schematic runs of single benches with `signoff sim`.
 
-- The op-amp's 18 uA is split 6 uA to the tail and 12 uA to the second stage, not 8 and 10. With 8 and 10 the open-loop gain against the 500 kohm divider stayed near 81 dB and the tail headroom at ss_cold was 0.141 V.
+- The op-amp's 18 uA is split 6 uA to the tail and 12 uA to the second stage, not 8 and 10. With 8 and 10 the openloop bench gave about 81 dB of open-loop gain against the 500 kohm divider and 0.141 V of tail headroom at ss_cold.
 - The input pair is 2688 um2 a device (16 units of W = 24 um and L = 7 um), not 1500. The width holds Vsg down for the headroom and the length keeps the first stage's gain. Offset sigma fell to 0.28 mV.
-- Each mirror leg of the op-amp is two L = 20 um units in series. The NMOS flicker noise of a shorter mirror dominated the channel's noise (6.2 uVrms at tt in a first run with W = 4 um and L = 10 um units).
-- The bias holds pb to vdd with about 14 pF of gate, which brings the 1 MHz supply ripple on the sampling capacitor from 7.3 to 1.9 mVpp.
-- The op-amp's unity-gain phase margin is negative (about -16 degrees at tt). The channel closes the loop at a gain of 100, where the margin is 93 degrees, and the op-amp must not be used as a follower.
+- Each mirror leg of the op-amp is two L = 20 um units in series. The NMOS flicker noise of a shorter mirror dominated the channel's noise, and the noise bench gave 6.2 uVrms at tt with W = 4 um, L = 10 um units.
+- The bias holds pb to vdd with about 14 pF of gate, which brings the 1 MHz supply ripple on the sampling capacitor from 7.3 to 1.9 mVpp in the ripple bench at tt.
+- The op-amp's unity-gain phase margin is negative (-16 degrees at tt in the openloop bench). The channel closes the loop at a gain of 100, where the stability bench gives 93 degrees, and the op-amp must not be used as a follower.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-We keep a short note for each design or bench failure met while building the channel, with its cause and the fix that stands.
+We keep a short note for each design or bench failure met while building the channel, with its cause and the fix that stands. Every figure here comes from a schematic run of the named bench with `signoff sim`.
 
 Bias start-up pull-up had no model at ss
 ----------------------------------------

@@ -99,37 +99,23 @@ def test_bytes_after_binary_data_are_refused(rc_raw_files, tmp_path):
         raw.read_plot(longer)
 
 
-def test_wrong_point_count_is_refused(rc_raw_files, tmp_path):
-    more = garble(
+@pytest.mark.parametrize(
+    "header, spoiled, message",
+    [
+        (b"No. Points: 301", b"No. Points: 302", "of 302 points"),
+        (b"No. Variables: 3\n", b"", "no. variables"),
+        (b"Flags: complex", b"Flags: unknown", "neither real nor complex"),
+    ],
+)
+def test_spoiled_header_is_refused(rc_raw_files, tmp_path, header, spoiled, message):
+    broken = garble(
         rc_raw_files["binary"],
-        tmp_path / "more.raw",
-        lambda content: content.replace(b"No. Points: 301", b"No. Points: 302"),
+        tmp_path / "broken.raw",
+        lambda content: content.replace(header, spoiled),
     )
 
-    with pytest.raises(raw.RawFileError, match="of 302 points"):
-        raw.read_plot(more)
-
-
-def test_missing_variable_count_is_refused(rc_raw_files, tmp_path):
-    bare = garble(
-        rc_raw_files["binary"],
-        tmp_path / "bare.raw",
-        lambda content: content.replace(b"No. Variables: 3\n", b""),
-    )
-
-    with pytest.raises(raw.RawFileError, match="no. variables"):
-        raw.read_plot(bare)
-
-
-def test_unknown_flags_are_refused(rc_raw_files, tmp_path):
-    odd = garble(
-        rc_raw_files["binary"],
-        tmp_path / "odd.raw",
-        lambda content: content.replace(b"Flags: complex", b"Flags: unknown"),
-    )
-
-    with pytest.raises(raw.RawFileError, match="neither real nor complex"):
-        raw.read_plot(odd)
+    with pytest.raises(raw.RawFileError, match=message):
+        raw.read_plot(broken)
 
 
 def test_ascii_value_that_is_not_a_number_is_refused(rc_raw_files, tmp_path):

@@ -1,14 +1,8 @@
 * mudprobe channel loop stability
 
 * The channel top has no port between the op-amp output and the divider, so this deck
-* builds the channel from its four blocks, with the surroundings of bench/fixture.spice,
-* and opens the loop there with a series voltage source.
-
-.param vdc=0
-.param code=4
-.param bit0={code-2*floor(code/2)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)}
+* builds the channel from its four blocks inside the shared surroundings and opens the
+* loop there with a series voltage source.
 
 * SUPPLY, REFERENCE AND SETTLE LEVEL
 vground vss 0 0
@@ -28,25 +22,8 @@ xdivider out fb vref vss mudprobe_divider
 * 500 kohm, so a series voltage source alone reads the loop gain.
 vinject out amp dc 0 ac 1
 
-* ELECTRODE
-velectrode electrode sig {vdc}
-celectrode electrode in 1n
-
-* LOAD
-rsample out sample 1k
-csample sample vss 2p
-
-* REFERENCE
-rreference vref_source vref 10
-
-* STATIC PINS
-vtrim0 trim0_level vss {bit0*vdd}
-vtrim1 trim1_level vss {bit1*vdd}
-vtrim2 trim2_level vss {bit2*vdd}
-rtrim0 trim0_level trim0 1k
-rtrim1 trim1_level trim1 1k
-rtrim2 trim2_level trim2 1k
-rsettle settle_source settle_n 1k
+* SURROUNDINGS
+.include bench/surroundings.spice
 
 * OPERATING POINT
 .nodeset v(pb)={vdd-1.08} v(nb)=0.57 v(in)={vdd/2} v(out)={vdd/2}

@@ -37,12 +37,11 @@ end
 * FROM A SUPPLY RAMP
 alterparam nodeset_scale=0
 reset
-* The last upward crossing is taken, because the uic start gives R_B a spike of a few
-* nanoseconds before the supply is up. A run that ends below 90% prints no value.
+* A run that ends below 90% prints no value.
 tran 0.05u 200u uic
 let rb_current = @r.xdut.xbias.xrb1.rbody[i]
 let ramp_time = 0
-meas tran ramp_time when rb_current=$threshold_level rise=last
+meas tran ramp_time when rb_current=$threshold_level rise=1
 meas tran ramp_final find rb_current at=200u
 if (ramp_time gt 0) and (ramp_final gt $threshold_level)
   let time_us = ramp_time*1e6
@@ -55,7 +54,7 @@ reset
 tran 0.05u 200u uic
 let rb_current = @r.xdut.xbias.xrb1.rbody[i]
 let zero_time = 0
-meas tran zero_time when rb_current=$threshold_level rise=last
+meas tran zero_time when rb_current=$threshold_level rise=1
 meas tran zero_final find rb_current at=200u
 if (zero_time gt 0) and (zero_final gt $threshold_level)
   let time_us = zero_time*1e6

@@ -32,10 +32,10 @@ Three ngspice traps voided the first bench runs.
 - The characters < and > in a control-block let line are output redirection. The comparisons are now written with lt, gt and and.
 - A measure lives in the plot of its analysis. The supply-rejection bench runs four AC analyses, so each gain is copied into a variable before the next run.
 
-Start-up time taken at a numerical spike
-----------------------------------------
+Start-up time taken at a spike from the nodesets
+------------------------------------------------
 
-From a uic start, the R_B current showed a spike of a few nanoseconds above 90% of its design value while the supply was still at 1 mV. Taking the first upward crossing printed 0.007 us. The bench now takes the last upward crossing and prints nothing unless the current still stands above 90% at the end of the run.
+From a uic start, the R_B current showed a spike of a few nanoseconds above 90% of its design value while the supply was still at 1 mV, and the first upward crossing printed 0.007 us. We first took the last upward crossing instead. The cause was the fixture's nodesets, which ngspice applied as initial voltages (see below), so pb and nb started near their operating values with no supply. Once the uic runs start from 0 V, the first and last crossings agree at all three corners, and the bench takes the first crossing again. It still prints nothing when the current ends the run below 90%.
 
 Reference drift after release
 -----------------------------
@@ -56,6 +56,16 @@ Electrode source the wrong way round
 ------------------------------------
 
 The electrode source was written from sig to electrode, so the electrode sat at -vdc. The function rows take vdc at -0.2 and +0.2 V, so they were not affected. The source now runs from electrode to sig, and the tran bench prints in_start, the input 5 us after power-up, which lies within 3 mV of vdc.
+
+Op-amp current split short of gain and headroom
+-----------------------------------------------
+
+With the plan's 8 uA tail and 10 uA second stage, the openloop bench gave about 81 dB of open-loop gain against the 500 kohm divider and 0.141 V of tail headroom at ss_cold, under the 0.15 V row. The second stage's gain grows with its current and a smaller tail lowers the pair's Vsg, so the split is now 6 uA and 12 uA, with a wider pair of 2688 um2 a device. The whole run gives 81.8 dB and 0.157 V at ss_cold.
+
+Channel noise from a short NMOS mirror
+--------------------------------------
+
+A first op-amp with mirror units of W = 4 um and L = 10 um gave 6.2 uVrms at tt in the noise bench, over the 6 uVrms limit. A split of the .noise contributions put 80% of the power in the mirror's flicker noise. Referred to the input, the flicker of a strong-inversion load falls with the square of its length, so each mirror leg is now two L = 20 um units in series. The whole run gives 3.04 uVrms at worst.
 
 Mirror length beyond the model bins
 -----------------------------------

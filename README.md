@@ -41,14 +41,14 @@ settle_n must stay low until vref is within 1 mV of its final value, and for at 
 
 ## Blocks
 
-| Cell | File | Content | Current at tt |
+| Cell | File | Content | Design current |
 |---|---|---|---|
 | mudprobe_bias | circuit/bias.spice | beta multiplier with a res_high_po R_B, a start-up injector and pb decoupling to vdd | 2.2 uA |
 | mudprobe_opamp | circuit/opamp.spice | two-stage Miller op-amp, lvt input pair of 16 units of W = 24 um and L = 7 um a side in the tail's well, NMOS mirror of stacked L = 20 um units, 2.9 pF MIM | 6 uA tail, 12 uA second stage |
 | mudprobe_clamp | circuit/clamp.spice | Mp as 16 lvt units in series, replica of 17 in parallel, nb legs switched by the trim pins, lvt settle switch | under 0.3 uA |
 | mudprobe_divider | circuit/divider.spice | 100 res_high_po units of W = 1.41 um and L = 20 um, written by circuit/divider.py | none at rest |
 
-circuit/mudprobe.spice is the channel top, which only connects the four cells. Every MOS has junction areas, and each block carries estimated wire loads on its long nets as labelled capacitors until the core is drawn.
+circuit/mudprobe.spice is the channel top, which only connects the four cells. The currents above are those the sizes set. The measured total is 37.0 uW at tt in the tran bench (table below). Every MOS has junction areas, and each block carries estimated wire loads on its long nets as labelled capacitors until the core is drawn.
 
 ## Results
 

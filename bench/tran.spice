@@ -18,8 +18,16 @@ vreference vref_source vss dc {vdd/2} exp(0 {vdd/2} 0 {reference_tau} 1e3 {refer
 vsettle settle_source vss dc {vdd} pwl(0 0 {release} 0 {release+1u} {vdd})
 vsignal sig vss dc 0 sin(0 25u 1k {signal_start})
 
+* TAIL REPLICA
+* One tail unit outside the channel, at the tail's gate and drain voltages, gives the tail's
+* saturation voltage, because an extracted op-amp's own devices are renumbered. Its supply
+* is a copy of vdd, so its current stays out of the power figure.
+etail_copy tail_copy vss xdut.xopamp.tail vss 1
+esupply_copy supply_copy vss vdd vss 1
+xtail_replica tail_copy xdut.pb supply_copy supply_copy sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 .save v(sample) v(sig) v(vdd) v(in) v(vref) i(vsupply) v(xdut.xopamp.tail)
-.save @m.xdut.xopamp.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xtail_replica.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 
@@ -65,8 +73,8 @@ let power_uw = 1e6*mean_power
 echo "power_uw = $&power_uw"
 
 * TAIL HEADROOM
-* Supply less the tail's source-drain voltage and its saturation voltage, from the kit model
-let tail_margin = v(vdd) - v(xdut.xopamp.tail) - abs(@m.xdut.xopamp.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
+* Supply less the tail's source-drain voltage and its saturation voltage, from the replica
+let tail_margin = v(vdd) - v(xdut.xopamp.tail) - abs(@m.xtail_replica.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran headroom_v avg tail_margin from=260m to=270m
 
 * STATE AT THE WINDOW

@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test signoff check clean
+.PHONY: all build sim test signoff check crossings gain-mismatch clean
 
 all: build
 
@@ -35,6 +35,31 @@ signoff: build
 	done
 
 check: build test signoff
+
+# SWEEPS OUTSIDE CI
+# Each writes its record in runs/ from what signoff printed, misses included,
+# and fails once the record is written if any command failed.
+CROSSING_BENCHES := openloop trim stability startup ac noise psrr tran
+
+crossings: build
+	@status=0; { \
+		echo "# Crossing corners"; echo; \
+		echo "Written by make crossings, which copies what each command below printed."; \
+		for bench in $(CROSSING_BENCHES); do \
+			echo; echo "## $$bench"; echo; echo '```'; \
+			echo "$$ $(SIGNOFF) sim sweeps/crossings.toml $$bench"; \
+			$(SIGNOFF) sim sweeps/crossings.toml $$bench 2>&1 || status=1; \
+			echo '```'; \
+		done; } > runs/crossings.md; exit $$status
+
+gain-mismatch: build
+	@status=0; { \
+		echo "# Gain over mismatch"; echo; \
+		echo "Written by make gain-mismatch, which copies what the command below printed."; \
+		echo; echo '```'; \
+		echo "$$ $(SIGNOFF) sim sweeps/gain_mismatch.toml ac --corner tt --samples 300"; \
+		$(SIGNOFF) sim sweeps/gain_mismatch.toml ac --corner tt --samples 300 2>&1 || status=1; \
+		echo '```'; } > runs/gain_mismatch.md; exit $$status
 
 clean:
 	rm -rf build

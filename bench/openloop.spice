@@ -34,7 +34,7 @@ cground inn vref 1
 * One tail unit outside the op-amp, at the tail's gate and drain voltages, gives the tail's
 * saturation voltage, because an extracted op-amp's own devices are renumbered.
 etail_copy tail_copy vss xopamp.tail vss 1
-xtail_replica tail_copy pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_replica tail_copy pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .nodeset v(pb)={vdd-1.08} v(nb)=0.57 v(out)={vdd/2}
 

@@ -24,7 +24,7 @@ vsignal sig vss dc 0 sin(0 25u 1k {signal_start})
 * is a copy of vdd, so its current stays out of the power figure.
 etail_copy tail_copy vss xdut.xopamp.tail vss 1
 esupply_copy supply_copy vss vdd vss 1
-xtail_replica tail_copy xdut.pb supply_copy supply_copy sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail_replica tail_copy xdut.pb supply_copy supply_copy sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .save v(sample) v(sig) v(vdd) v(in) v(vref) i(vsupply) v(xdut.xopamp.tail)
 .save @m.xtail_replica.msky130_fd_pr__pfet_01v8[vdsat]

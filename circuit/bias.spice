@@ -3,9 +3,9 @@
 .subckt mudprobe_bias vdd vss pb nb
 
 * PMOS MIRROR
-* W=8 L=2 is the unit that every pb current source copies at 1 uA
-xmirror_pb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_nb nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W=16 L=2 is the unit that every pb current source copies at 1 uA
+xmirror_pb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmirror_nb nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * NMOS DIODE
 * four W=2 L=2 units, so each nb copy carries 250 nA

@@ -3,14 +3,14 @@
 .subckt mudprobe_opamp vdd vss inp inn out pb
 
 * TAIL
-* six pb copies give 6 uA, 3 uA a pair device; the other 12 uA go to the second stage,
-* whose gain against the 500 kohm divider grows with its current
-xtail1 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail2 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail3 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail4 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail5 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail6 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* four pb copies give 4 uA, 2 uA a pair device; the other 14 uA go to the second stage,
+* whose gain against the 500 kohm divider grows with its current.
+* A 6 uA tail left 0.131 V of headroom at ss, 0 C, 1.62 V with low resistors, where the bias runs 35% high.
+* W=16 L=2 units run deeper in weak inversion than W=8, so their saturation voltage is lower.
+xtail1 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail2 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail3 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail4 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * INPUT PAIR
 * 16 lvt units of W=24 L=7 a device: 2688 um2 keeps the pair's offset sigma near 0.3 mV.
@@ -53,22 +53,18 @@ xpairb16 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.
 * MIRROR LOAD
 * Each leg is two W=8 L=20 units in series, an L of 40 that the kit's 20 um bins do not offer.
 * Input-referred flicker of a strong-inversion load falls with its L alone, and this kit's NMOS flicker dominates the op-amp's noise.
-* Three legs a side at 1 uA each.
+* Two legs a side at 1 uA each.
 xdiode1a mirror mirror diode1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdiode1b diode1 mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdiode2a mirror mirror diode2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdiode2b diode2 mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdiode3a mirror mirror diode3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdiode3b diode3 mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload1a first mirror load1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload1b load1 mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload2a first mirror load2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload2b load2 mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload3a first mirror load3 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload3b load3 mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SECOND STAGE
-* twelve mirror legs at the same 1 uA a leg, so first rests at the diode's voltage and the systematic offset vanishes
+* fourteen mirror legs at the same 1 uA a leg, so first rests at the diode's voltage and the systematic offset vanishes
 xdriver1a out first driver1 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdriver1b driver1 first vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdriver2a out first driver2 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -93,33 +89,32 @@ xdriver11a out first driver11 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.
 xdriver11b driver11 first vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdriver12a out first driver12 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdriver12b driver12 first vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdriver13a out first driver13 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdriver13b driver13 first vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdriver14a out first driver14 vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdriver14b driver14 first vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * SECOND-STAGE LOAD
-* twelve pb copies give 12 uA
-xsource1 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource2 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource3 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource4 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource5 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource6 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource7 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource8 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource9 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource10 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource11 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource12 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* fourteen pb copies give 14 uA
+xsource1 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource2 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource3 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource4 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource5 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource6 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource7 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource8 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource9 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource10 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource11 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource12 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource13 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource14 out pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * MILLER CAPACITOR
-* 38 x 38 um of MIM, about 2.9 pF at tt, sets GBW = gm1 / (2 pi Cc) near 2.4 MHz.
-* No nulling resistor: the right-half-plane zero gm2 / Cc lies near 9 MHz, far above the channel's crossover near 25 kHz.
+* 38 x 38 um of MIM, about 2.9 pF at tt, sets GBW = gm1 / (2 pi Cc) near 1.6 MHz.
+* No nulling resistor: the right-half-plane zero gm2 / Cc lies near 9 MHz, far above the channel's crossover near 16 kHz.
 * The m3 plate (c1) sits on out, whose low impedance makes its substrate capacitance harmless.
 xmiller first out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-
-* WIRE LOADS
-* estimates until the core is drawn
-cwire_tail tail vss 20f
-cwire_mirror mirror vss 10f
-cwire_first first vss 20f
-cwire_out out vss 30f
 
 .ends mudprobe_opamp

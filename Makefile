@@ -2,15 +2,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test signoff check crossings gain-mismatch clean
+.PHONY: all build sim test signoff check crossings gain-mismatch plots clean
 
 all: build
 
-# GENERATED NETLISTS
-build: build/circuit/divider.spice
+# GENERATED NETLISTS AND LAYOUT
+build: build/circuit/divider.spice build/gds/mudprobe_opamp.gds build/gds/mudprobe_clamp.gds
 
 build/circuit/divider.spice: circuit/divider.py
 	$(PYTHON) circuit/divider.py $@
+
+build/gds/mudprobe_opamp.gds build/gds/mudprobe_clamp.gds &: layout/core.py
+	$(PYTHON) layout/core.py build/gds
 
 # MAIN FUNCTION AT TYPICAL
 sim: build
@@ -36,6 +39,10 @@ signoff: build
 
 check: build test signoff
 
+# LAYOUT PLOTS
+plots: build
+	$(PYTHON) layout/plot.py build/gds doc
+
 # SWEEPS OUTSIDE CI
 # Each writes its record in runs/ from what signoff printed, misses included,
 # and fails once the record is written if any command failed.
@@ -52,14 +59,22 @@ crossings: build
 			echo '```'; \
 		done; } > runs/crossings.md; exit $$status
 
+# The last line of the gain record is three times the sigma row, and a missing
+# or unparsed row fails the target.
 gain-mismatch: build
-	@status=0; { \
+	@mkdir -p build/logs; status=0; \
+	$(SIGNOFF) sim sweeps/gain_mismatch.toml ac --corner tt --samples 300 > build/logs/gain_mismatch.txt 2>&1 || status=1; \
+	three_sigma=$$(awk '/^row gain_sigma,/ { for (i = 1; i <= NF; i++) if ($$(i + 1) == "dB") { printf "%.3f", 3 * $$i; exit } }' build/logs/gain_mismatch.txt); \
+	{ \
 		echo "# Gain over mismatch"; echo; \
 		echo "Written by make gain-mismatch, which copies what the command below printed."; \
 		echo; echo '```'; \
 		echo "$$ $(SIGNOFF) sim sweeps/gain_mismatch.toml ac --corner tt --samples 300"; \
-		$(SIGNOFF) sim sweeps/gain_mismatch.toml ac --corner tt --samples 300 2>&1 || status=1; \
-		echo '```'; } > runs/gain_mismatch.md; exit $$status
+		cat build/logs/gain_mismatch.txt; \
+		echo '```'; echo; \
+		echo "Three sigma of gain_db, from the gain_sigma row: $${three_sigma:-not found} dB (plan budget 0.45 dB)."; \
+	} > runs/gain_mismatch.md; \
+	[ -n "$$three_sigma" ] || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -90,9 +90,4 @@ xswitch0 trim0_foot trim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * Body on vref in the Mp well, so its junction on inp has no bias at rest.
 xsettle inp settle_n vref vref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRE LOADS
-cwire_vg vg vss 20f
-cwire_vref vref vss 30f
-cwire_inp inp vss 15f
-
 .ends mudprobe_clamp

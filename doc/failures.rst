@@ -81,3 +81,28 @@ Raw file title in the trim search
 ---------------------------------
 
 The trim search checks that each raw file carries the title of the deck that should have written it. ngspice keeps the deck's leading "* " in that title, so the first comparison rejected every code. The check now strips it before comparing.
+
+Tail headroom at ss with low resistors
+--------------------------------------
+
+The crossing run of the first cut (runs/crossings_first_cut.md, schematic netlists) gave 0.131 V of tail headroom at ss_cold_rc_low (ss, 0 C, 1.62 V, resistors and capacitors low), under the 0.15 V row. With low resistors the bias ran 1.11 uA against 0.82 uA at ss_cold, so the pair's Vsg rose to 0.589 V and the tail's saturation voltage to 0.090 V. Every other crossing held. Two changes mend it at its cause.
+
+- Every pb copy is now a W = 16 um, L = 2 um unit, in the bias mirror too. It runs deeper in weak inversion, and the headroom at that crossing rose by 19 mV.
+- The tail is now 4 uA and the second stage 14 uA, for the same 18 uA. The pair's Vsg fell with its current, and the second stage's extra current raised the open-loop gain at ff_hot_low from 81.0 to 81.6 dB.
+
+With the mend and the op-amp extracted, the crossing run gave 0.171 V at the same crossing (runs/crossings.md). The high corner fell with the smaller gm1 to 13.2 kHz at ss_cold, still well above 7.5 kHz.
+
+Device probes in an extracted netlist
+-------------------------------------
+
+The tran and openloop benches read the tail's saturation voltage from the op-amp's own device, @m.xdut.xopamp.xtail1. Extraction renumbers devices, so that probe has no meaning once the op-amp is drawn. Each bench now holds one tail unit of its own at the tail's gate and drain voltages, through a voltage-controlled copy of v(tail), and reads that unit's saturation voltage. In the tran bench the unit's supply is a copy of vdd, so its current stays out of the power figure.
+
+Implant spacing between units in a row
+--------------------------------------
+
+The first drawings of both cells gave each diffusion its own select implant. Neighbouring units stood 0.23 um apart, so their implants broke the 0.38 um spacing of nsdm.1 and psdm.1 (56 psdm.1 and 4 nsdm.1 errors in the clamp, 24 nsdm.1 in the op-amp). One implant box now spans each row of units.
+
+Ideal wire loads in a drawn cell
+--------------------------------
+
+LVS refuses ideal capacitors, so the first LVS runs of the op-amp and clamp failed on the estimated wire loads in their schematics. A drawn cell has lost its wire-load block, and its wiring comes from the extraction instead. The bias and divider keep theirs.

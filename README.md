@@ -43,49 +43,75 @@ settle_n must stay low until vref is within 1 mV of its final value, and for at 
 
 | Cell | File | Content | Design current |
 |---|---|---|---|
-| mudprobe_bias | circuit/bias.spice | beta multiplier with a res_high_po R_B, a start-up injector and pb decoupling to vdd | 2.2 uA |
-| mudprobe_opamp | circuit/opamp.spice | two-stage Miller op-amp, lvt input pair of 16 units of W = 24 um and L = 7 um a side in the tail's well, NMOS mirror of stacked L = 20 um units, 2.9 pF MIM | 6 uA tail, 12 uA second stage |
+| mudprobe_bias | circuit/bias.spice | beta multiplier with a res_high_po R_B, W = 16 um and L = 2 um pb units, a start-up injector and pb decoupling to vdd | 2.2 uA |
+| mudprobe_opamp | circuit/opamp.spice | two-stage Miller op-amp, lvt input pair of 16 units of W = 24 um and L = 7 um a side in the tail's well, NMOS mirror of stacked L = 20 um units, 2.9 pF MIM | 4 uA tail, 14 uA second stage |
 | mudprobe_clamp | circuit/clamp.spice | Mp as 16 lvt units in series, replica of 17 in parallel, nb legs switched by the trim pins, lvt settle switch | under 0.3 uA |
 | mudprobe_divider | circuit/divider.spice | 100 res_high_po units of W = 1.41 um and L = 20 um, written by circuit/divider.py | none at rest |
 
-circuit/mudprobe.spice is the channel top, which only connects the four cells. The currents above are those the sizes set. The measured total is 37.0 uW at tt in the tran bench (table below). Every MOS has junction areas, and each block carries estimated wire loads on its long nets as labelled capacitors until the core is drawn.
+circuit/mudprobe.spice is the channel top, which only connects the four cells. The currents above are those the sizes set. The measured total is 37.3 uW at tt in the tran bench (table below). Every MOS has junction areas. The op-amp and clamp are drawn, so their wiring comes from extraction, while the bias and divider carry estimated wire loads on their long nets as labelled capacitors.
+
+The op-amp is stable at closed-loop gains of 21.5 dB (12) and more. It runs at 40 dB in the channel and must not be used as a follower.
+
+## Layout
+
+The core is the op-amp and the clamp, drawn by layout/core.py with klayout.db into build/gds/ (`make build`). The GDS is built, never committed. Each cell has its own configuration of kind analog, which runs the kit's KLayout deck, Magic's full rules, LVS, extraction and one row on the extracted cell.
+
+| Cell | Area | Matching | Own row, extracted | Configuration |
+|---|---|---|---|---|
+| mudprobe_opamp | 23918 um2 (167.6 x 142.7 um) | input pair as four rows of eight units in ABBAABBA over BAABBAAB, a dummy row above and below and a dummy gate at each row end, in one n-well on tail with a tap strip between rows; diode and load legs on one centroid in the middle column of the NMOS array, with the driver legs beside them and dummy units at the row ends; the 38 x 38 um MIM over the NMOS array | open_loop_gain, 82.45 dB at ss_cold (80 dB min) | signoff/opamp.toml |
+| mudprobe_clamp | 6383 um2 (85.4 x 74.8 um) | Mp and replica units as a checkerboard of one centroid in a 7 x 9 array with a ring of dummies, all in one n-well on vref with a tap strip under every row; the nb legs in one row inside a p+ guard ring | clamp_f_low, 2.75 to 3.79 Hz at code 4 (1 to 10 Hz) | signoff/clamp.toml |
+
+The areas are the figures area_um2 of `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml`. Together they come to 0.0303 mm2, 1% over the plan's budget of 0.03 mm2 for the core. The bias and divider are not drawn, and have no area yet. doc/layout_mudprobe_opamp.png and doc/layout_mudprobe_clamp.png are drawn from the GDS that `make build` writes, by layout/plot.py (`make plots`).
 
 ## Results
 
-Figures from the last whole run, `signoff run signoff/mudprobe.toml`, on schematic netlists with estimated wire loads. Each row is judged at tt, ss_cold and ff_hot unless the corner column names one, and the value is the worst of them.
+Figures from the last whole run, `signoff run signoff/mudprobe.toml`, with the op-amp and clamp extracted (capacitance only) and the bias and divider as schematics with estimated wire loads. signoff labels the rows of such a run "met on the schematic" and names the bias and divider as the schematics it used. Each row is judged at tt, ss_cold and ff_hot unless the corner column names one, and the value is the worst of them.
 
 | Row | Figure | Limit | Worst | Corner of the worst | Netlist | Bench alone |
 |---|---|---|---|---|---|---|
-| function_typical | tran.gain_db | 39.3 to 40.7 dB | 39.90 dB | tt, vdc -0.2 and +0.2 V alike | schematic | `signoff sim signoff/mudprobe.toml tran --corner tt` |
-| function | tran.gain_db | 39.3 to 40.7 dB | 39.90 dB | tt | schematic | `signoff sim signoff/mudprobe.toml tran` |
-| gain_1k | ac.gain_db | 39.3 to 40.7 dB | 39.90 dB | ss_cold | schematic | `signoff sim signoff/mudprobe.toml ac` |
-| f_low | trim.f_low_hz | 1 to 10 Hz | 3.11 Hz (code 5) | ss_cold | schematic | `signoff sim signoff/mudprobe.toml trim` |
-| f_low_untrimmed | trim.f_low_untrimmed_hz | printed only | 2.74 to 3.77 Hz | ss_cold, ff_hot | schematic | `signoff sim signoff/mudprobe.toml trim` |
-| f_high | ac.f_high_hz | 7500 Hz min | 20426 Hz | ss_cold | schematic | `signoff sim signoff/mudprobe.toml ac` |
-| noise | noise.in_uvrms | 6 uVrms max | 3.04 uVrms | ss_cold | schematic | `signoff sim signoff/mudprobe.toml noise` |
-| psrr_vdd | psrr.vdd_db | 50 dB min | 84.8 dB | ff_hot | schematic | `signoff sim signoff/mudprobe.toml psrr` |
-| psrr_vss | psrr.vss_db | 50 dB min | 67.2 dB | ss_cold | schematic | `signoff sim signoff/mudprobe.toml psrr` |
-| offset_sigma | offset.vos_mv | 1.5 mV max | 0.279 mV | tt, 30 samples | schematic | `signoff sim signoff/mudprobe.toml offset --corner tt` |
-| power | tran.power_uw | 60 uW max | 37.0 uW | tt | schematic | `signoff sim signoff/mudprobe.toml tran --corner tt` |
-| supply_ripple | ripple.out_mvpp | 4 mVpp max (stretch) | 1.88 mVpp | tt | schematic | `signoff sim signoff/mudprobe.toml ripple --corner tt` |
-| stability | stability.phase_margin_deg | 60 deg min | 93.3 deg | ss_cold | schematic | `signoff sim signoff/mudprobe.toml stability` |
-| startup | startup.time_us | 100 us max | 21.6 us | ss_cold | schematic | `signoff sim signoff/mudprobe.toml startup` |
-| clamp_recovery | settle.recovery_ms | printed only | 1534 ms (after power-up) | ss_cold | schematic | `signoff sim signoff/mudprobe.toml settle` |
+| function_typical | tran.gain_db | 39.3 to 40.7 dB | 39.90 dB | tt, vdc -0.2 and +0.2 V alike | extracted core | `signoff sim signoff/mudprobe.toml tran --corner tt` |
+| function | tran.gain_db | 39.3 to 40.7 dB | 39.89 dB | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml tran` |
+| gain_1k | ac.gain_db | 39.3 to 40.7 dB | 39.89 dB | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml ac` |
+| f_low | trim.f_low_hz | 1 to 10 Hz | 3.12 Hz (code 5) | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml trim` |
+| f_low_untrimmed | trim.f_low_untrimmed_hz | printed only | 2.75 to 3.79 Hz | ss_cold, ff_hot | extracted core | `signoff sim signoff/mudprobe.toml trim` |
+| f_high | ac.f_high_hz | 7500 Hz min | 13220 Hz | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml ac` |
+| noise | noise.in_uvrms | 6 uVrms max | 3.56 uVrms | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml noise` |
+| psrr_vdd | psrr.vdd_db | 50 dB min | 82.1 dB | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml psrr` |
+| psrr_vss | psrr.vss_db | 50 dB min | 63.7 dB | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml psrr` |
+| offset_sigma | offset.vos_mv | 1.5 mV max | 0.250 mV | tt, 30 samples | extracted core | `signoff sim signoff/mudprobe.toml offset --corner tt` |
+| power | tran.power_uw | 60 uW max | 37.3 uW | tt | extracted core | `signoff sim signoff/mudprobe.toml tran --corner tt` |
+| supply_ripple | ripple.out_mvpp | 4 mVpp max (stretch) | 2.97 mVpp | tt | extracted core | `signoff sim signoff/mudprobe.toml ripple --corner tt` |
+| stability | stability.phase_margin_deg | 60 deg min | 93.9 deg | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml stability` |
+| startup | startup.time_us | 100 us max | 22.9 us | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml startup` |
+| clamp_recovery | settle.recovery_ms | printed only | 1525 ms (after power-up) | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml settle` |
 | model_gain | model.gain_error_db | 0.3 dB max | no value, model not built | | | |
-| tail_headroom (own) | tran.headroom_v | 0.15 V min | 0.157 V | ss_cold | schematic | `signoff sim signoff/mudprobe.toml tran` |
-| settled_after_release (own) | tran.input_error_mv | 1 mV max | 0.264 mV | ff_hot | schematic | `signoff sim signoff/mudprobe.toml tran` |
-| open_loop_gain (own) | openloop.a0_db | 80 dB min | 81.8 dB | ss_cold | schematic | `signoff sim signoff/mudprobe.toml openloop` |
-| trim_legs (own) | trim.leg_vds_v | 0.1 V min | 0.308 V | ss_cold | schematic | `signoff sim signoff/mudprobe.toml trim` |
+| tail_headroom (own) | tran.headroom_v | 0.15 V min | 0.194 V | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml tran` |
+| settled_after_release (own) | tran.input_error_mv | 1 mV max | 0.264 mV | ff_hot | extracted core | `signoff sim signoff/mudprobe.toml tran` |
+| open_loop_gain (own) | openloop.a0_db | 80 dB min | 82.5 dB | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml openloop` |
+| trim_legs (own) | trim.leg_vds_v | 0.1 V min | 0.308 V | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml trim` |
 
-The run ended in SIGNOFF OPEN, with model_gain the one open row. Rows marked own are the project's, in signoff/mudprobe.toml; the rest are the specification's. The tail headroom at ss_cold clears its 0.15 V row by only 7 mV.
+The run ended in SIGNOFF OPEN, with model_gain the one open row. Rows marked own are the project's, in signoff/mudprobe.toml; the rest are the specification's. The trim search picked code 4 at tt, 5 at ss_cold and 3 at ff_hot. `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml` both ended in SIGNOFF PASS.
 
-Rows still open, with their reasons, are listed in signoff/pending, which CI prints. The drawn core, the Verilog-A model, the planted faults and the datasheet are not built yet.
+Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
+
+| Fault | Configuration | Must fail | Caught |
+|---|---|---|---|
+| no_startup, the bias without its start-up injector | signoff/mudprobe.toml | spec:startup | yes |
+| pair_unit_swapped, one letter of the input pair's pattern typed wrong | signoff/opamp.toml | lvs | yes |
+
+### Crossings and mismatch
+
+`make crossings` runs the openloop, trim, stability, startup, ac, noise, psrr and tran benches with `signoff sim sweeps/crossings.toml BENCH`, at the three corners and at six crossings of the specification's ranges: ss and ff at 70 C on 1.62 V, sf and fs at 1.8 V and 27 C, ss at 0 C on 1.62 V with low resistors and capacitors, and ff at 70 C on 1.98 V with high ones. It records what signoff printed in runs/crossings.md. The first cut missed tail_headroom at ss_cold_rc_low (0.131 V, runs/crossings_first_cut.md), and doc/failures.rst gives the mend. With the extracted core, every row holds at every crossing. The thinnest are tail_headroom, 0.171 V at ss_cold_rc_low, and open_loop_gain, 81.6 dB at ff_hot_low.
+
+`make gain-mismatch` runs 300 fixed-seed mismatch samples of the ac bench at tt with `signoff sim sweeps/gain_mismatch.toml ac --corner tt --samples 300` and records the output in runs/gain_mismatch.md. With the extracted core, the mean gain is 39.90 dB with a sigma of 0.040 dB, so 3 sigma is 0.12 dB against the plan's budget of 0.45 dB.
+
+Neither target runs in CI. Rows still open, with their reasons, are listed in signoff/pending, which CI prints. The Verilog-A model, its planted fault and the datasheet are not built yet.
 
 ## Tools
 
 - `signoff`, the project's sign-off command, must be on PATH. It judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and is not a sign-off.
 - ngspice 45 and the sky130A kit under $PDK_ROOT.
-- Python 3.11 with numpy and pytest (pinned in .ci/run). The specification also names scipy and klayout. No code imports scipy yet, and klayout comes with the layout, so CI installs neither for now.
+- Python 3.11 with numpy, pytest and klayout (pinned in .ci/run). The specification also names scipy, which no code imports yet, so CI does not install it.
 
 ## Use
 
@@ -93,7 +119,11 @@ Rows still open, with their reasons, are listed in signoff/pending, which CI pri
 |---|---|
 | `make sim` | runs the main function (power-up, settle release and a 50 uVpp sine at 1 kHz) at tt and prints its gain |
 | `make test` | runs the measurement tests under tests/ |
-| `make check` | builds the generated netlists, runs the tests and `signoff run` on each configuration in signoff/ |
+| `make build` | writes the generated divider netlist and draws the core's GDS into build/ |
+| `make check` | builds the generated netlists and the layout, runs the tests and `signoff run` on each configuration in signoff/ |
+| `make plots` | draws the layout pictures in doc/ from the built GDS |
+| `make crossings` | runs the short benches at the crossing corners and writes runs/crossings.md (outside CI) |
+| `make gain-mismatch` | runs 300 mismatch samples of the ac bench and writes runs/gain_mismatch.md (outside CI) |
 | `.ci/run` | installs what CI uses and runs `make check` |
 
 The benches are plain ngspice decks in bench/, one for each row of the limits, sharing bench/fixture.spice. The trim search is a Python command (`python3 -m mudprobe.trim`) that simulates every code and picks the one whose low corner lies nearest 3.2 Hz on a log scale. doc/design_review.rst keeps the review of the plan, and doc/failures.rst the design failures met so far.

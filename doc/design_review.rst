@@ -20,7 +20,7 @@ Findings of the plan's review
      - A pfet_01v8 input pair needs its source near 1.7 V at ss_cold with the gates at 0.81 V, so the tail leaves saturation.
      - serious
      - The pair is pfet_01v8_lvt in wells tied to the tail, 16 units of W = 24 um and L = 7 um a side, 4 uA of tail from W = 16 um pb units.
-     - tran prints headroom_v and the project row tail_headroom holds it at 0.15 V or more at every corner; the openloop bench prints it for the op-amp alone; gain_1k and f_high run at ss_cold. make crossings runs the openloop and tran benches at the six crossings (runs/crossings.md).
+     - tran prints headroom_v and the project row tail_headroom holds it at 0.15 V or more at every corner; the openloop bench prints it for the op-amp alone; gain_1k and f_high run at ss_cold. make crossings runs the openloop, tran and six other benches at the six crossings (runs/crossings.md, extracted op-amp and clamp).
      - delivered
    * - 2
      - A pfet_01v8 replica under vref leaves the nb legs no headroom at ss_cold, so the code no longer sets R_p.
@@ -62,7 +62,7 @@ Findings of the plan's review
      - One narrow R1 unit costs about 0.55 dB of gain at 3 sigma.
      - moderate
      - The divider is 100 res_high_po units of W = 1.41 um and L = 20 um.
-     - make gain-mismatch, 300 samples of the ac bench at tt, 3 sigma of gain within 0.45 dB (runs/gain_mismatch.md).
+     - make gain-mismatch, 300 samples of the ac bench at tt, 3 sigma of gain within 0.45 dB. It gave 0.121 dB with the extracted op-amp and clamp (runs/gain_mismatch.md).
      - delivered
    * - 9
      - The loop-gain share of the gain budget needed 93 dB of open-loop gain.
@@ -108,11 +108,11 @@ Changes from the plan
 
 The channel departs from the plan's sizing in a few places. Each change keeps every limit in the whole sign-off run (`signoff run signoff/mudprobe.toml`, extracted op-amp and clamp, schematic bias and divider, all three corners) and at the six crossings of `make crossings`. The figures below come from runs of single benches with `signoff sim`, from the crossing records in runs/, or from `signoff run signoff/opamp.toml`, and each names its netlist.
 
-- The op-amp's 18 uA is split 4 uA to the tail and 14 uA to the second stage, not 8 and 10. With 8 and 10 the openloop bench gave about 81 dB of open-loop gain against the 500 kohm divider and 0.141 V of tail headroom at ss_cold. A first cut with 6 and 12 met both at the three corners but left 0.131 V of headroom at ss_cold_rc_low (runs/crossings_first_cut.md, schematic).
-- Every pb copy is a W = 16 um, L = 2 um unit, not W = 8 um, because its lower saturation voltage gives the tail 19 mV more headroom. With the new split, the worst crossing keeps 0.17 V of headroom and 81.6 dB of open-loop gain.
+- The op-amp's 18 uA is split 4 uA to the tail and 14 uA to the second stage, not 8 and 10. With 8 and 10 the openloop bench on the schematic gave about 81 dB of open-loop gain against the 500 kohm divider and 0.141 V of tail headroom at ss_cold. A first cut with 6 and 12 met both at the three corners but left 0.131 V of headroom at ss_cold_rc_low (runs/crossings_first_cut.md, schematic).
+- Every pb copy is a W = 16 um, L = 2 um unit, not W = 8 um, because its lower saturation voltage gives the tail 19 mV more headroom. With the new split, the worst crossing keeps 0.17 V of headroom and 81.6 dB of open-loop gain (runs/crossings.md, extracted op-amp and clamp).
 - The input pair is 2688 um2 a device (16 units of W = 24 um and L = 7 um), not 1500. The width holds Vsg down for the headroom and the length keeps the first stage's gain.
-- Each mirror leg of the op-amp is two L = 20 um units in series. The NMOS flicker noise of a shorter mirror dominated the channel's noise, and the noise bench gave 6.2 uVrms at tt with W = 4 um, L = 10 um units.
-- The bias holds pb to vdd with about 14 pF of gate, which brought the 1 MHz supply ripple on the sampling capacitor from 7.3 to 1.9 mVpp in the ripple bench at tt, with the first cut's op-amp.
+- Each mirror leg of the op-amp is two L = 20 um units in series. The NMOS flicker noise of a shorter mirror dominated the channel's noise, and the noise bench on the schematic gave 6.2 uVrms at tt with W = 4 um, L = 10 um units.
+- The bias holds pb to vdd with about 14 pF of gate, which brought the 1 MHz supply ripple on the sampling capacitor from 7.3 to 1.9 mVpp in the ripple bench at tt, on the schematic with the first cut's op-amp.
 
 Second stage
 ~~~~~~~~~~~~
@@ -120,7 +120,7 @@ Second stage
 The second stage keeps its fourteen driver legs of two W = 8 um, L = 20 um units. They put about 4,500 um2 of gate on first, so the op-amp's second pole lies below its unity-gain frequency. We keep them for three reasons.
 
 - The driver legs carry the mirror legs' current density, so first rests at the diode's voltage and the systematic offset vanishes. A shorter driver lands in another model bin and shifts that balance.
-- The driver's output resistance stays far above the 500 kohm divider, where the open-loop gain has the least margin (81.6 dB at ff_hot_low).
+- The driver's output resistance stays far above the 500 kohm divider, where the open-loop gain has the least margin (81.6 dB at ff_hot_low in runs/crossings.md, extracted op-amp).
 - The channel closes the loop at a gain of 100, where the stability bench on the extracted op-amp gives 93.9 degrees at worst over the three corners and 93.3 degrees over the crossings.
 
 The cost is the driver's share of the 36 NMOS units in the op-amp's 23,918 um2. The openloop bench prints min_gain_60deg_db, the closed-loop gain at which the op-amp's own phase reaches -120 degrees, which is the lowest gain with 60 degrees of margin under resistive feedback. On the extracted op-amp (`signoff run signoff/opamp.toml`) it is 19.5 dB at tt, 17.8 dB at ss_cold and 21.5 dB at ff_hot. The op-amp must therefore run at a closed-loop gain of 21.5 dB (12) or more, and never as a follower, whose phase margin is -7.7 degrees at ff_hot.

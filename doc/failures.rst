@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-We keep a short note for each design or bench failure met while building the channel, with its cause and the fix that stands. Every figure here comes from a schematic run of the named bench with `signoff sim`.
+We keep a short note for each design or bench failure met while building the channel, with its cause and the fix that stands. Every figure here comes from a run of the named bench with `signoff sim` on schematic netlists, unless its note says that a cell was extracted.
 
 Bias start-up pull-up had no model at ss
 ----------------------------------------

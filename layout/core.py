@@ -175,8 +175,8 @@ def width(l, gates):
     return 0.12 + (gates + 1) * 0.17 + gates * (l + 0.16)
 
 
-def centre(box):
-    return (box[0] + box[2]) / 2
+def midpoint(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
 
 # OP-AMP WIRING
@@ -208,7 +208,7 @@ def to_tap_above(drawing, head, top):
 
 
 def gate_to_track(drawing, head, y):
-    x = centre(head)
+    x = midpoint(head)[0]
     drawing.box("met1", x - 0.13, y - 0.16, x + 0.13, head[3])
     via1(drawing, x, y)
 
@@ -224,12 +224,12 @@ def tap_grid(drawing, x1, x2, rows, well):
     bottom, top = rows[0] - TAP_SPACE - TAP, rows[-1] - TAP_SPACE
     for column in (left, right - TAP):
         drawing.box("tap", column, bottom, column + TAP, top)
-        drawing.box(implant, column - 0.125, bottom - 0.125, column + TAP + 0.125, top + 0.125)
+        drawing.box(implant, column - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE, column + TAP + IMPLANT_ENCLOSURE, top + IMPLANT_ENCLOSURE)
         drawing.box("met1", column, bottom, column + TAP, top)
     for y in rows:
         strip = y - TAP_SPACE - TAP
         drawing.box("tap", left, strip, right, strip + TAP)
-        drawing.box(implant, left - 0.125, strip - 0.125, right + 0.125, strip + TAP + 0.125)
+        drawing.box(implant, left - IMPLANT_ENCLOSURE, strip - IMPLANT_ENCLOSURE, right + IMPLANT_ENCLOSURE, strip + TAP + IMPLANT_ENCLOSURE)
         drawing.box("met1", left, strip, right, strip + TAP)
         drawing.contact_stack(x1 - 0.1, strip + 0.06, x2 + 0.1, strip + TAP - 0.06)
     for lower, upper in zip(rows, rows[1:]):
@@ -257,7 +257,7 @@ def draw_pair(drawing, x, y, pattern):
                 to_tap_below(drawing, strip, bottom)
             else:
                 net = "first" if sides[index // 2 - 1] == "A" else "mirror"
-                via1(drawing, centre(strip), bottom + PAIR_TRACK[net])
+                via1(drawing, midpoint(strip)[0], bottom + PAIR_TRACK[net])
         for index, head in enumerate(heads):
             if sides is None or index in (0, gates - 1):
                 to_tap_above(drawing, head, bottom + PAIR_W)
@@ -300,7 +300,7 @@ def draw_mirror(drawing, x, y, pattern):
             drain_net, gate_net = nets[kind]
             used |= {drain_net, gate_net}
             to_tap_below(drawing, source, bottom)
-            via1(drawing, centre(drain), bottom + MIRROR_TRACK[drain_net])
+            via1(drawing, midpoint(drain)[0], bottom + MIRROR_TRACK[drain_net])
 
             # Both gate heads of a leg join over the middle strip.
             drawing.box("met1", heads[0][0], heads[0][1], heads[1][2], heads[0][3])
@@ -308,7 +308,7 @@ def draw_mirror(drawing, x, y, pattern):
         tracks.append({net: bottom + MIRROR_TRACK[net] for net in sorted(used)})
 
         # One implant spans the row, closing the gaps between its diffusions.
-        drawing.box("nsdm", x - 0.125, bottom - 0.125, cursor - BREAK + 0.125, top + 0.125)
+        drawing.box("nsdm", x - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE, cursor - BREAK + IMPLANT_ENCLOSURE, top + IMPLANT_ENCLOSURE)
     right = cursor - BREAK
     ring = tap_grid(drawing, x, right, [y + row * pitch for row in range(len(pattern) + 1)], well=False)
     return right, tracks, ring
@@ -332,7 +332,7 @@ def draw_sources(drawing, x, y, pattern):
             else:
                 net = "out" if sides[index // 2 - 1] == "S" else "tail"
                 used.add(net)
-                via1(drawing, centre(strip), bottom + SOURCE_TRACK[net])
+                via1(drawing, midpoint(strip)[0], bottom + SOURCE_TRACK[net])
         for index, head in enumerate(heads):
             if index in (0, gates - 1):
                 to_tap_above(drawing, head, bottom + SOURCE_W)
@@ -436,10 +436,6 @@ CLAMP_TAP = 0.5
 CLAMP_TAP_GAP = 0.3
 PAD = 0.32
 STACK_PAD = 0.4
-
-
-def midpoint(box):
-    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
 
 def unit_kind(row, column):

@@ -1,13 +1,20 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+OPENVAF ?= openvaf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test signoff check crossings gain-mismatch plots clean
+.PHONY: all build model sim test signoff check crossings gain-mismatch plots clean
 
 all: build
 
-# GENERATED NETLISTS AND LAYOUT
-build: build/circuit/divider.spice build/gds/mudprobe_opamp.gds build/gds/mudprobe_clamp.gds
+# GENERATED NETLISTS, LAYOUT AND MODEL
+build: build/circuit/divider.spice build/gds/mudprobe_opamp.gds build/gds/mudprobe_clamp.gds model
+
+model: build/model/mudprobe.osdi
+
+build/model/mudprobe.osdi: model/mudprobe.va
+	@mkdir -p build/model
+	$(OPENVAF) model/mudprobe.va -o $@
 
 build/circuit/divider.spice: circuit/divider.py
 	$(PYTHON) circuit/divider.py $@
@@ -20,7 +27,7 @@ sim: build
 	$(SIGNOFF) sim signoff/mudprobe.toml tran --corner tt | grep -E "gain_db|^row function_typical"
 
 # MEASUREMENT TESTS
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF OF EVERY CONFIGURATION
@@ -39,9 +46,11 @@ signoff: build
 
 check: build test signoff
 
-# LAYOUT PLOTS
+# DATASHEET PLOTS
+# The curves come from the model bench's runs in the last whole signoff run.
 plots: build
 	$(PYTHON) layout/plot.py build/gds doc
+	$(PYTHON) -m mudprobe.curves build/signoff/mudprobe/spec/model doc
 
 # SWEEPS OUTSIDE CI
 # Each writes its record in runs/ from what signoff printed, misses included,

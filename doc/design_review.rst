@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed against the specification before the first circuit, and a second reading of the plan added two cases. Each finding is kept here with its failing case, its severity, the fix and the run that covers it. A finding marked open names the step of the plan's schedule that will close it (step 2 is corners, mismatch, layout and faults, step 3 the model and datasheet).
+The plan of the channel was reviewed against the specification before the first circuit, and a second reading of the plan added two cases. Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every finding is now delivered, by the test or run in its row.
 
 Findings of the plan's review
 -----------------------------
@@ -56,8 +56,8 @@ Findings of the plan's review
      - A model error printed with its sign passes the dB row, and a model at code 4 misses the trimmed corner.
      - moderate
      - gain_error_db is a magnitude, and the model takes the clamp at the code that the trim search picks.
-     - Measurement tests with a model 0.5 dB high and 0.5 dB low, and the model's f_low against trim.f_low_hz.
-     - open (step 3)
+     - tests/test_model.py runs the model 0.5 dB high and 0.5 dB low in the fixture and both exceed the row's 0.3 dB. The model bench runs the trim search, takes R_p at the picked code, and fails when the transistors' f_low at that code differs from the search's by more than 1%. In `signoff run signoff/mudprobe.toml` (extracted op-amp and clamp) the model's f_low lies within 0.01% of the transistors' at every corner.
+     - delivered
    * - 8
      - One narrow R1 unit costs about 0.55 dB of gain at 3 sigma.
      - moderate
@@ -68,14 +68,14 @@ Findings of the plan's review
      - The loop-gain share of the gain budget needed 93 dB of open-loop gain.
      - minor
      - The budget carries 0.09 dB with A0 of 80 dB or more at every corner.
-     - The openloop bench prints a0_db at every corner. The model bench's block run is open (step 3).
-     - partly open
+     - The openloop bench prints a0_db at every corner, and the model bench's open-loop block run gives a0 of 82.4 dB or more (`signoff run signoff/mudprobe.toml`, extracted op-amp). In the error budget of the datasheet the loop gain costs 0.061 to 0.065 dB.
+     - delivered
    * - 10
      - The supply-rejection rows hold only for a quiet reference, since vref reaches the input one to one.
      - minor
      - The column's reference must reject supply ripple by 53 dB or more at 1 kHz.
-     - The psrr bench prints vdd_tracking_db with a reference that follows vdd/2. The datasheet statement is open (step 3).
-     - partly open
+     - The psrr bench prints vdd_tracking_db with a reference that follows vdd/2 (6.1 dB). The datasheet's operating conditions require 53 dB.
+     - delivered
 
 Cases of the second reading
 ---------------------------
@@ -100,8 +100,8 @@ Cases of the second reading
      - A model that holds the electrode's 1 nF inside it doubles the low corner once the system bench adds its own electrode.
      - moderate
      - The model has the channel's analog ports with R_p and C_in from in to vref and no electrode capacitor. It runs in the same electrode fixture and its low corner is compared with the transistors'.
-     - The model bench, with the rule on the pending list until it exists.
-     - open (step 3)
+     - The model bench runs model/mudprobe.va and the transistors in the same electrode fixture. In `signoff run signoff/mudprobe.toml` (extracted op-amp and clamp) their low corners agree within 0.01% and their gains within 0.001 dB at every corner.
+     - delivered
 
 Changes from the plan
 ---------------------

@@ -106,3 +106,18 @@ Ideal wire loads in a drawn cell
 --------------------------------
 
 LVS refuses ideal capacitors, so the first LVS runs of the op-amp and clamp failed on the estimated wire loads in their schematics. A drawn cell has lost its wire-load block, and its wiring comes from the extraction instead. The bias and divider keep theirs.
+
+Model's high corner from a single-pole op-amp
+---------------------------------------------
+
+The first model took the op-amp as one pole at gbw/a0, with gbw read where the loop of ratio beta crosses over. Its high corner came out at 16.1 kHz at tt against 17.3 kHz for the transistors, 7% low (model bench, `signoff sim signoff/mudprobe.toml model --corner tt`, extracted op-amp and clamp). The op-amp's phase at the crossover is -93 degrees, not -90, so the closed loop peaks slightly and its corner lies above the crossover. Closing the loop in Python on the op-amp's full open-loop response gave 17.1 kHz, which confirmed the cause. The model now carries a second pole, taken from the phase at the crossover beyond the first pole's, and its high corner lies within 1.1% of the transistors' at every corner.
+
+Model's supply rejection 3 dB high
+----------------------------------
+
+The first model took each rail's gain to the output from the amplifier with its input held by an ideal source, as one real gain. Its supply rejection from vdd came out 2.9 dB higher than the transistors' at tt (85.8 against 83.0 dB, same run as above). The rails couple into `in` through about 56 fF each, and the electrode's 1 nF does not hold `in` as an ideal source does. That path is also in quadrature with the direct one, so the two add as vectors. The block run now measures the current that each rail pushes into the held input, the model has those capacitances from each rail to `in`, and each rail's direct path has an in-phase and a derivative term. The two rejections now agree within 0.2 dB.
+
+Model's gain 0.017 dB high on ideal cells
+-----------------------------------------
+
+On the ideal stand-in cells of tests/cases/ideal_cells_pole.spice the first model's gain was 0.017 dB above the channel's, and its low corner 0.2% higher, the same as on the extracted core. The model's output source returned its current through vref, so the divider's signal current never crossed the fixture's 10 ohm reference resistance, while in the channel it does, both in the gain and in the clamp's return. The output now drives its load from the rails, and the divider's current (out - vref)/r_divider enters vref, with r_divider from the divider's block run. The error on the ideal cells fell to under 0.0001 dB.

@@ -22,11 +22,11 @@ def channel_response(plot, output="v(sample)", source="v(sig)"):
     return frequency, response
 
 
-def low_corner(frequency, response, reference_hz=REFERENCE_HZ):
-    """Lowest frequency at which |H| rises through its value at the reference over sqrt(2)."""
+def checked_sweep(frequency, values):
+    """Frequency and values as arrays, once the frequencies rise and every value is a number."""
     frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(response))
-    if frequency.ndim != 1 or frequency.shape != magnitude.shape:
+    values = np.asarray(values)
+    if frequency.ndim != 1 or frequency.shape != values.shape:
         raise MeasureError("frequency and response must be vectors of one length")
     if frequency.size < 2:
         raise MeasureError("a response of fewer than two points has no corner")
@@ -34,8 +34,17 @@ def low_corner(frequency, response, reference_hz=REFERENCE_HZ):
         raise MeasureError("frequencies must be positive and finite")
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequencies must rise from point to point")
-    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
-        raise MeasureError("response holds a zero, infinite or undefined magnitude")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("response holds an infinite or undefined value")
+    return frequency, values
+
+
+def _levels(frequency, response, reference_hz):
+    """Log frequency, |H| in dB, and the level 3 dB under |H| at the reference."""
+    frequency, response = checked_sweep(frequency, response)
+    magnitude = np.abs(response)
+    if np.any(magnitude <= 0):
+        raise MeasureError("response holds a zero magnitude")
     if not frequency[0] <= reference_hz <= frequency[-1]:
         raise MeasureError(
             f"reference {reference_hz:g} Hz lies outside the sweep "
@@ -45,8 +54,18 @@ def low_corner(frequency, response, reference_hz=REFERENCE_HZ):
     log_frequency = np.log10(frequency)
     magnitude_db = 20 * np.log10(magnitude)
     reference_db = np.interp(math.log10(reference_hz), log_frequency, magnitude_db)
-    level_db = reference_db - 10 * math.log10(2)
+    return frequency, log_frequency, magnitude_db, reference_db - 10 * math.log10(2)
 
+
+def _crossing(log_frequency, magnitude_db, level_db, index):
+    """Frequency between points index and index + 1 at which |H| passes the level, on log scales."""
+    step = (level_db - magnitude_db[index]) / (magnitude_db[index + 1] - magnitude_db[index])
+    return 10 ** (log_frequency[index] + step * (log_frequency[index + 1] - log_frequency[index]))
+
+
+def low_corner(frequency, response, reference_hz=REFERENCE_HZ):
+    """Lowest frequency at which |H| rises through its value at the reference over sqrt(2)."""
+    frequency, log_frequency, magnitude_db, level_db = _levels(frequency, response, reference_hz)
     below = magnitude_db < level_db
     rising = np.flatnonzero(below[:-1] & ~below[1:] & (frequency[:-1] < reference_hz))
     if rising.size == 0:
@@ -54,10 +73,17 @@ def low_corner(frequency, response, reference_hz=REFERENCE_HZ):
             f"|H| never rises through {level_db:.2f} dB below {reference_hz:g} Hz "
             f"(it starts at {magnitude_db[0]:.2f} dB at {frequency[0]:g} Hz)"
         )
+    return _crossing(log_frequency, magnitude_db, level_db, rising[0])
 
-    index = rising[0]
-    step = (level_db - magnitude_db[index]) / (magnitude_db[index + 1] - magnitude_db[index])
-    return 10 ** (log_frequency[index] + step * (log_frequency[index + 1] - log_frequency[index]))
+
+def high_corner(frequency, response, reference_hz=REFERENCE_HZ):
+    """Lowest frequency above the reference at which |H| falls through its value there over sqrt(2)."""
+    frequency, log_frequency, magnitude_db, level_db = _levels(frequency, response, reference_hz)
+    below = magnitude_db < level_db
+    falling = np.flatnonzero(~below[:-1] & below[1:] & (frequency[1:] > reference_hz))
+    if falling.size == 0:
+        raise MeasureError(f"|H| never falls 3 dB below its level at {reference_hz:g} Hz within the sweep")
+    return _crossing(log_frequency, magnitude_db, level_db, falling[0])
 
 
 def pick_code(f_low_by_code, target_hz=TARGET_HZ):

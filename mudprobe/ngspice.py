@@ -42,6 +42,17 @@ def failure_lines(output):
     return failures
 
 
+def printed_checks(output, mark):
+    """Values that a deck echoed as lines of the mark, a name and a number, by name."""
+    checks = {}
+    for name, value in re.findall(rf"^{mark}\s+(\w+)\s+(\S+)\s*$", output, re.MULTILINE):
+        try:
+            checks[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"printed {name} as '{value}', not a number") from None
+    return checks
+
+
 def run_deck(deck, log=None):
     """Run one deck with `ngspice -b` in its own folder and return what ngspice printed."""
     deck = Path(deck).resolve()

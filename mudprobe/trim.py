@@ -28,7 +28,6 @@ RB_CURRENT = "@r.xdut.xbias.xrb1.rbody[i]"
 CHECK_MARK = "trim_check"
 
 VDD_PARAM_PATTERN = re.compile(r"^\s*\.param\b.*\bvdd\s*=", re.IGNORECASE | re.MULTILINE)
-CHECK_PATTERN = re.compile(rf"^{CHECK_MARK}\s+(\w+)\s+(\S+)\s*$", re.MULTILINE)
 
 
 class TrimError(Exception):
@@ -140,13 +139,10 @@ write {raw_name} v(sample) v(sig)
 # OPERATING POINT
 
 def printed_checks(output):
-    checks = {}
-    for name, value in CHECK_PATTERN.findall(output):
-        try:
-            checks[name] = float(value)
-        except ValueError:
-            raise TrimError(f"printed {name} as '{value}', not a number") from None
-    return checks
+    try:
+        return ngspice.printed_checks(output, CHECK_MARK)
+    except ngspice.SimulationError as error:
+        raise TrimError(str(error)) from None
 
 
 def check_operating_point(code, checks, vdd):

@@ -1,18 +1,13 @@
 import math
-import os
-import re
 import shutil
-import subprocess
-import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import assert_failed, figures, run_module, run_without_signoff, signoff_environment
 from mudprobe import ngspice, trim
 
 # The ideal cells give R_p = 12 / (8 + code) x 50 Mohm against the 1 nF electrode.
 IDEAL_POLE_HZ = 1 / (2 * math.pi * 50e6 * 1e-9)
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def ideal_corner(code):
@@ -20,37 +15,11 @@ def ideal_corner(code):
 
 
 def environment(folder, header="header_plain.spice", vdd="1.8"):
-    return {
-        "SIGNOFF_HEADER": str(CASES / header),
-        "SIGNOFF_NETLIST": str(CASES / "ideal_cells.spice"),
-        "SIGNOFF_DIR": str(folder),
-        "SIGNOFF_CORNER": "tt",
-        "SIGNOFF_VDD": vdd,
-        "SIGNOFF_TEMP": "27",
-        "SIGNOFF_SEED": "1",
-    }
+    return signoff_environment(folder, header, "ideal_cells.spice", vdd)
 
 
 def run_command(folder, **settings):
-    env = dict(os.environ)
-    env.update(environment(folder, **settings))
-    return subprocess.run(
-        [sys.executable, "-m", "mudprobe.trim"],
-        cwd=ROOT,
-        env=env,
-        stdin=subprocess.DEVNULL,
-        capture_output=True,
-        text=True,
-    )
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        match = FIGURE_LINE.match(line)
-        assert match, f"line '{line}' is not a figure"
-        found[match[1]] = float(match[2])
-    return found
+    return run_module("mudprobe.trim", environment(folder, **settings))
 
 
 # WHOLE COMMAND ON IDEAL CELLS
@@ -117,13 +86,6 @@ def test_supply_follows_signoff_vdd(tmp_path):
 
 # FAILURES OF THE COMMAND
 
-def assert_failed(completed, *words):
-    assert completed.returncode != 0
-    assert not any(" = " in line for line in completed.stdout.splitlines())
-    for word in words:
-        assert word in completed.stderr
-
-
 def test_bad_header_line_fails_naming_the_code(tmp_path):
     completed = run_command(tmp_path, header="header_bad_line.spice")
 
@@ -149,10 +111,7 @@ def test_header_supply_against_signoff_vdd_fails(tmp_path):
 
 
 def test_missing_environment_fails(tmp_path):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    completed = subprocess.run(
-        [sys.executable, "-m", "mudprobe.trim"], cwd=ROOT, env=env, capture_output=True, text=True
-    )
+    completed = run_without_signoff("mudprobe.trim")
 
     assert_failed(completed, "SIGNOFF_HEADER")
 

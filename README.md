@@ -61,7 +61,7 @@ The core is the op-amp and the clamp, drawn by layout/core.py with klayout.db in
 | mudprobe_opamp | 23918 um2 (167.6 x 142.7 um) | input pair as four rows of eight units in ABBAABBA over BAABBAAB, a dummy row above and below and a dummy gate at each row end, in one n-well on tail with a tap strip between rows; diode and load legs on one centroid in the middle column of the NMOS array, with the driver legs beside them and dummy units at the row ends; the 38 x 38 um MIM over the NMOS array | open_loop_gain, 82.45 dB at ss_cold (80 dB min) | signoff/opamp.toml |
 | mudprobe_clamp | 6383 um2 (85.4 x 74.8 um) | Mp and replica units as a checkerboard of one centroid in a 7 x 9 array with a ring of dummies, all in one n-well on vref with a tap strip under every row; the nb legs in one row inside a p+ guard ring | clamp_f_low, 2.75 to 3.79 Hz at code 4 (1 to 10 Hz) | signoff/clamp.toml |
 
-The areas are the figures area_um2 of `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml`. Together they come to 0.0303 mm2, 1% over the plan's budget of 0.03 mm2 for the core. The bias and divider are not drawn, and have no area yet. doc/layout_mudprobe_opamp.png and doc/layout_mudprobe_clamp.png are drawn from the GDS that `make build` writes, by layout/plot.py (`make plots`).
+The areas are the figures area_um2 of `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml`. Together they come to 0.0303 mm2, 1% over the plan's budget of 0.03 mm2 for the core. The bias and divider are not drawn. doc/datasheet.md estimates their area from their device area. doc/layout_mudprobe_opamp.png and doc/layout_mudprobe_clamp.png are drawn from the GDS that `make build` writes, by layout/plot.py (`make plots`).
 
 ## Results
 
@@ -84,13 +84,13 @@ Figures from the last whole run, `signoff run signoff/mudprobe.toml`, with the o
 | stability | stability.phase_margin_deg | 60 deg min | 93.9 deg | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml stability` |
 | startup | startup.time_us | 100 us max | 22.9 us | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml startup` |
 | clamp_recovery | settle.recovery_ms | printed only | 1525 ms (after power-up) | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml settle` |
-| model_gain | model.gain_error_db | 0.3 dB max | no value, model not built | | | |
+| model_gain | model.gain_error_db | 0.3 dB max | 0.0007 dB | ss_cold | Verilog-A model against the extracted core | `signoff sim signoff/mudprobe.toml model` |
 | tail_headroom (own) | tran.headroom_v | 0.15 V min | 0.194 V | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml tran` |
 | settled_after_release (own) | tran.input_error_mv | 1 mV max | 0.264 mV | ff_hot | extracted core | `signoff sim signoff/mudprobe.toml tran` |
 | open_loop_gain (own) | openloop.a0_db | 80 dB min | 82.5 dB | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml openloop` |
 | trim_legs (own) | trim.leg_vds_v | 0.1 V min | 0.308 V | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml trim` |
 
-The run ended in SIGNOFF OPEN, with model_gain the one open row. Rows marked own are the project's, in signoff/mudprobe.toml; the rest are the specification's. The trim search picked code 4 at tt, 5 at ss_cold and 3 at ff_hot. `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml` both ended in SIGNOFF PASS.
+The run ended in SIGNOFF PASS. Rows marked own are the project's, in signoff/mudprobe.toml; the rest are the specification's. The trim search picked code 4 at tt, 5 at ss_cold and 3 at ff_hot. `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml` both ended in SIGNOFF PASS.
 
 Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
 
@@ -98,6 +98,7 @@ Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
 |---|---|---|---|
 | no_startup, the bias without its start-up injector | signoff/mudprobe.toml | spec:startup | yes |
 | pair_unit_swapped, one letter of the input pair's pattern typed wrong | signoff/opamp.toml | lvs | yes |
+| divider_units, 89 R2 units typed for 99 in the divider's generator, which moves the model's beta | signoff/mudprobe.toml | spec:gain_1k | yes |
 
 ### Crossings and mismatch
 
@@ -105,13 +106,24 @@ Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
 
 `make gain-mismatch` runs 300 fixed-seed mismatch samples of the ac bench at tt with `signoff sim sweeps/gain_mismatch.toml ac --corner tt --samples 300` and records the output in runs/gain_mismatch.md. With the extracted core, the mean gain is 39.90 dB with a sigma of 0.040 dB, so 3 sigma is 0.12 dB against the plan's budget of 0.45 dB.
 
-Neither target runs in CI. Rows still open, with their reasons, are listed in signoff/pending, which CI prints. The Verilog-A model, its planted fault and the datasheet are not built yet.
+Neither target runs in CI. Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
+
+doc/datasheet.md gives the results at each corner, the trim procedure, the error budget, the areas, the recovery times and the model's parameters.
+
+## Model
+
+model/mudprobe.va is a Verilog-A model of the channel with the ports vdd, vss, in, vref and out, compiled by OpenVAF into build/model/mudprobe.osdi (`make model`). It carries the gain, both corners, white and flicker noise, an input offset and supply rejection from either rail. R_p and C_in sit from `in` to vref and the electrode stays outside, in the system's bench. The model bench (`python3 -m mudprobe.model`) runs the trim search, takes each parameter from runs of the divider, the op-amp with its real load and the clamp at the picked code, writes them to model_parameters.spice in its run folder, and simulates the model and the transistors in the same electrode fixture. It prints gain_error_db, the row model_gain, and the model's and the transistors' corners, noise and supply rejection beside it. The datasheet shows how to instantiate the model in ngspice.
+
+## Logic
+
+The channel has no logic. The trim and settle pins are static levels driven from outside the IP, so there is no logic bench, no OpenROAD flow and no logic fault.
 
 ## Tools
 
 - `signoff`, the project's sign-off command, must be on PATH. It judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and is not a sign-off.
-- ngspice 45 and the sky130A kit under $PDK_ROOT.
+- ngspice 45, OpenVAF, and the sky130A kit under $PDK_ROOT.
 - Python 3.11 with numpy, pytest and klayout (pinned in .ci/run). The specification also names scipy, which no code imports yet, so CI does not install it.
+- matplotlib 3.11.2 for `make plots` alone, which CI does not run.
 
 ## Use
 
@@ -119,9 +131,10 @@ Neither target runs in CI. Rows still open, with their reasons, are listed in si
 |---|---|
 | `make sim` | runs the main function (power-up, settle release and a 50 uVpp sine at 1 kHz) at tt and prints its gain |
 | `make test` | runs the measurement tests under tests/ |
-| `make build` | writes the generated divider netlist and draws the core's GDS into build/ |
+| `make build` | writes the generated divider netlist, draws the core's GDS and compiles the model into build/ |
+| `make model` | compiles model/mudprobe.va with OpenVAF into build/model/mudprobe.osdi |
 | `make check` | builds the generated netlists and the layout, runs the tests and `signoff run` on each configuration in signoff/ |
-| `make plots` | draws the layout pictures in doc/ from the built GDS |
+| `make plots` | draws the layout pictures from the built GDS, and the gain and noise curves from the model bench of the last whole run, into doc/ |
 | `make crossings` | runs the short benches at the crossing corners and writes runs/crossings.md (outside CI) |
 | `make gain-mismatch` | runs 300 mismatch samples of the ac bench and writes runs/gain_mismatch.md (outside CI) |
 | `.ci/run` | installs what CI uses and runs `make check` |

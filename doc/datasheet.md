@@ -1,0 +1,282 @@
+# mudprobe datasheet
+
+mudprobe is one recording channel of a microelectrode-array sensor chip for cell cultures, on SKY130 with 1.8 V devices. It amplifies a capacitive electrode's action potentials by 40 dB from a few hertz to beyond 7.5 kHz, clamps the electrode's DC potential of up to 200 mV to a mid-rail reference, and drives a column ADC's 2 pF sampling capacitor through its 1 kohm switch.
+
+## Where the figures come from
+
+Every figure below names its run and its netlist.
+
+- **Whole run** is `signoff run signoff/mudprobe.toml`, with the op-amp and clamp extracted from their layout (capacitance only) and the bias and divider as schematics with estimated wire loads. signoff labels such rows "met on the schematic" because two cells are schematics. The curves and the model's parameters come from the model bench of this run, in build/signoff/mudprobe/spec/model/.
+- **Cell runs** are `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml`, on each extracted cell alone.
+- **Crossings** and **gain mismatch** are `make crossings` and `make gain-mismatch`, recorded in runs/crossings.md and runs/gain_mismatch.md, on the extracted op-amp and clamp.
+- **Model** figures come from the Verilog-A model, simulated by the model bench in the same fixture as the transistors.
+
+## The channel
+
+```
+                     vdd
+                      |
+          +-----------+------------------------------+
+          |  bias: constant-gm, start-up             |
+          +---pb-------------------nb----------------+
+              |                     |
+  electrode   |   +-------------+   |  trim[2:0], settle_n
+  Vdc + 1 nF  |   | clamp       |---+----o
+  ---||---+---|---| Mp  in--vref|
+          |  in   +-------------+                 1 kohm
+          |       +---------+                 +---/\/\---+--- ADC
+          +-------|+ opamp  |---- out --------+          = 2 pF
+              +---|-        |                 |
+              |   +---------+                 |
+              |   divider: R2 = 99 units      |
+              +----/\/\/\/\-------------------+
+              |
+              +----/\/\---- vref (column, vdd/2)
+                   R1 = 1 unit
+```
+
+The op-amp is a non-inverting amplifier of gain 1 + R2/R1 = 100, with both divider legs made of one res_high_po unit. The clamp Mp is a subthreshold PMOS pseudo-resistor of about 50 Mohm from `in` to vref, whose gate follows a replica diode fed by nb legs that the trim pins switch. With the electrode's 1 nF it sets the low corner near 3.2 Hz. The divider's lower leg also returns to vref, so the output rests at vref plus 100 times the input offset.
+
+### Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | supply of every block |
+| vss | supply | 0 V | ground |
+| in | analog in | vref, plus the electrode's signal | electrode, through its own capacitance |
+| vref | analog in | vdd/2 | column reference. It sinks the divider current (out - vref)/R, about 2 nA per 1 mV of output |
+| out | analog out | vref plus 100 times the input | to the ADC's 1 kohm sampling switch and 2 pF |
+| trim0, trim1, trim2 | digital in | vss or vdd, static | code of the low corner, untrimmed code 4 (100b) |
+| settle_n | digital in | vss or vdd | low ties `in` to vref, high to record |
+
+### Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V, one rail |
+| Temperature | 0 to 70 C |
+| Electrode | 1 nF in series with a DC potential of up to +/- 200 mV |
+| Load | 1 kohm and 2 pF to vss |
+| Reference | vdd/2 with 53 dB or more of supply rejection at 1 kHz, 10 ohm in the benches |
+| Trim and settle pins | static levels driven from outside the IP |
+| Power-up | settle_n stays low until vref is within 1 mV of its final value, and for at least 1 ms after that |
+
+The reference reaches the input one to one, so its own supply ripple adds to the channel's. The channel rejects supply ripple by 82 dB from vdd and 64 dB from vss at worst (whole run), so a reference with 53 dB keeps the sum above the specification's 50 dB. A reference that follows vdd/2 unfiltered leaves only 6.1 dB, the figure vdd_tracking_db that the psrr bench prints with no limit.
+
+settle_n must be held low through power-up. A column reference filtered to reject supply ripple rises with a time constant near 36 ms, and the clamp alone cannot make `in` follow it. Released too early, the output sits at a rail for seconds.
+
+## Results
+
+Whole run, at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors). The benches run at the untrimmed code 4, except the trim and model benches, which use the code that the trim search picks. The last whole run ended in SIGNOFF PASS.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Gain after power-up, 50 uVpp at 1 kHz (tran) | 39.3 to 40.7 | 39.897 | 39.891 | 39.903 | dB |
+| Gain at 1 kHz (ac) | 39.3 to 40.7 | 39.901 | 39.890 | 39.904 | dB |
+| Low -3 dB corner after trim | 1 to 10 | 3.216 (code 4) | 3.115 (code 5) | 3.333 (code 3) | Hz |
+| Low -3 dB corner at code 4, printed | none | 3.216 | 2.749 | 3.786 | Hz |
+| High -3 dB corner | 7500 min | 17335 | 13220 | 22830 | Hz |
+| Input-referred noise, 300 Hz to 7.5 kHz | 6 max | 3.41 | 3.56 | 3.35 | uVrms |
+| Supply rejection from vdd at 1 kHz | 50 min | 82.95 | 82.13 | 83.53 | dB |
+| Supply rejection from vss at 1 kHz | 50 min | 66.13 | 63.73 | 68.61 | dB |
+| Input offset sigma, 30 mismatch samples | 1.5 max | 0.250 | | | mV |
+| Power | 60 max | 37.3 | | | uW |
+| Output ripple from a 20 mVpp 1 MHz supply square (stretch) | 4 max | 2.97 | | | mVpp |
+| Phase margin of the channel's loop | 60 min | 94.1 | 93.9 | 94.5 | deg |
+| Bias start-up to 90% of its current, both starts | 100 max | 16.7 | 22.9 | 13.4 | us |
+| Model against transistors, gain at 1 kHz | 0.3 max | 0.0005 | 0.0007 | 0.0002 | dB |
+| Tail headroom (project row) | 0.15 min | 0.398 | 0.194 | 0.622 | V |
+| Mean of in - vref after release (project row) | 1 max | 0.247 | 0.229 | 0.264 | mV |
+| Op-amp open-loop gain at 1 Hz (project row) | 80 min | 82.91 | 82.45 | 83.04 | dB |
+| Lowest voltage across the trim legs (project row) | 0.1 min | 0.525 | 0.308 | 0.768 | V |
+
+Beyond the three corners, `make crossings` runs the short benches at ss and ff at 70 C on 1.62 V, sf and fs at 1.8 V, and ss and ff with the passives' corners swapped. Every row holds there. The thinnest margins are the tail headroom (0.171 V at ss_cold_rc_low), the open-loop gain (81.6 dB at ff_hot_low), the noise (3.81 uVrms at ff_hot_rc_high) and the phase margin (93.3 degrees at ff_hot_rc_high). Over 300 mismatch samples at tt, `make gain-mismatch` gives a mean gain of 39.90 dB with a sigma of 0.040 dB.
+
+![Gain against frequency](gain_mudprobe.png)
+
+Gain from the electrode to the sampling capacitor at the trimmed code, transistors and model, from the model bench of the whole run.
+
+![Input-referred noise density](noise_mudprobe.png)
+
+Noise density referred to the electrode over the recording band, transistors and model, from the model bench of the whole run.
+
+## Trim procedure
+
+The code sets the nb current of the replica diode, and R_p falls as the code rises. A step moves the low corner by 31% between codes 0 and 1 and by 10% between codes 6 and 7, and by 13% to 14% next to the untrimmed code. The corner's ratio between codes hardly changes with the process corner, so one measurement at the untrimmed code picks the code.
+
+1. Hold settle_n low through power-up as above, set code 4 and release settle_n.
+2. Measure the gain at 1 kHz and find the frequency below it at which the gain is 3 dB lower. This is f4.
+3. Divide the target 3.2 Hz by f4 and pick the code whose ratio in the table below lies nearest on a log scale, the lower code on a tie.
+4. Measure the corner again at that code, if the test time allows.
+
+Low corner at every code and corner, from the trim bench of the whole run (Hz):
+
+| Code | tt | ss_cold | ff_hot | Ratio to code 4 at tt |
+|---|---|---|---|---|
+| 0 | 1.490 | 1.254 | 1.801 | 0.463 |
+| 1 | 1.953 | 1.655 | 2.336 | 0.607 |
+| 2 | 2.392 | 2.037 | 2.842 | 0.744 |
+| 3 | 2.827 | 2.418 | **3.333** | 0.879 |
+| 4 | **3.216** | 2.749 | 3.786 | 1 |
+| 5 | 3.626 | **3.115** | 4.246 | 1.127 |
+| 6 | 4.019 | 3.463 | 4.686 | 1.250 |
+| 7 | 4.411 | 3.815 | 5.119 | 1.371 |
+
+The bold entries are the codes that the trim search picks. The ratios at ss_cold and ff_hot differ from those at tt by 1.4% at most for codes 1 to 7 and by 2.7% at code 0. The trim search in the benches does the same by simulation: it runs every code and picks the one nearest 3.2 Hz. After trim the corner lies within 5% of 3.2 Hz at every corner, against the specification's window of 1 to 10 Hz. The untrimmed spread is 2.75 to 3.79 Hz.
+
+The trim acts on the low corner alone. It changes neither gain nor offset.
+
+## Error budget
+
+Each term comes from the parameters that the model bench extracted from the block runs of the whole run (model_parameters.spice at each corner), through the model's equations. The sum of the gain terms agrees with the transistors' ac gain within 0.001 dB.
+
+### Gain at 1 kHz
+
+| Term | Block | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| 1/beta of the divider ratio | divider | 40.000 | 40.000 | 40.000 | dB |
+| Loop gain, 1/(1 + 1/(A0 beta)) | op-amp with its load | -0.062 | -0.065 | -0.061 | dB |
+| Closed-loop high corner at 1 kHz | op-amp | -0.014 | -0.025 | -0.008 | dB |
+| Electrode against C_in, 1 nF/(1 nF + C_in) | op-amp and clamp | -0.005 | -0.005 | -0.006 | dB |
+| Reference's 10 ohm in series with R1 | surroundings | -0.018 | -0.016 | -0.020 | dB |
+| Sum | | 39.901 | 39.889 | 39.905 | dB |
+| Transistors, ac bench | | 39.901 | 39.890 | 39.904 | dB |
+
+Mismatch adds 0.12 dB at 3 sigma (gain mismatch run), so the gain stays within 0.25 dB of 40 dB against the specification's 0.7 dB. The reference's source resistance counts in the gain because R1 returns to vref. A column reference of 100 ohm would cost 0.18 dB.
+
+### Low corner
+
+| Term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code picked | 4 | 5 | 3 |
+| R_p at that code, clamp block run | 49.2 Mohm | 50.7 Mohm | 47.5 Mohm |
+| C_in of op-amp and clamp, block runs | 0.60 pF | 0.56 pF | 0.70 pF |
+| 1/(2 pi R_p (1 nF + C_in)) | 3.23 Hz | 3.14 Hz | 3.35 Hz |
+| Transistors, trim bench | 3.216 Hz | 3.115 Hz | 3.333 Hz |
+
+The trim's step leaves at most half a step of error next to 3.2 Hz, about 7%, and C_in moves the corner by under 0.1%. R_p mismatch between channels has not been run.
+
+### Noise, 300 Hz to 7.5 kHz, referred to the electrode
+
+| Source | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Divider, 4kT R1 R2/(R1 + R2) | 0.76 | 0.77 | 0.76 | uVrms |
+| Op-amp and bias, the rest of the amplifier's fit | 3.40 | 3.52 | 3.30 | uVrms |
+| of which flicker (slope 0.85) | 1.72 | 1.81 | 1.63 | uVrms |
+| Clamp R_p, 4kT/R_p into 1 nF | 0.17 | 0.16 | 0.18 | uVrms |
+| Root sum of squares | 3.48 | 3.61 | 3.40 | uVrms |
+| Transistors, noise bench | 3.41 | 3.56 | 3.35 | uVrms |
+
+The amplifier's noise is fitted as white plus flicker to its input-referred density from 1 Hz to 10 kHz in the closed-loop block run, with a largest error of 1.7%. The split between op-amp and divider takes the divider's resistance from its block run and assumes its thermal noise alone. The op-amp's share has not been split between its devices.
+
+### Offset
+
+| Source | Value | Run |
+|---|---|---|
+| Systematic input offset | 2.5 uV at tt, 5.4 uV at ss_cold, 0.8 uV at ff_hot | closed-loop block run of the whole run |
+| Random input offset, sigma | 0.250 mV | offset bench, 30 samples at tt, whole run |
+| Output rest, 3 sigma | vref +/- 75 mV | 100 times the input offset |
+
+The trim does not act on offset.
+
+## Area
+
+| Cell | Area | Source |
+|---|---|---|
+| mudprobe_opamp | 23918 um2 (167.6 x 142.7 um) | drawn, area_um2 of the op-amp's cell run |
+| mudprobe_clamp | 6383 um2 (85.4 x 74.8 um) | drawn, area_um2 of the clamp's cell run |
+| mudprobe_bias | about 4,100 to 6,000 um2 | estimate, not drawn |
+| mudprobe_divider | about 5,600 to 8,200 um2 | estimate, not drawn |
+| Channel | about 0.040 to 0.045 mm2 | drawn cells plus estimates |
+
+The estimates scale the device area of each schematic (2,069 um2 of gates and resistor bodies in the bias, 2,820 um2 of resistor bodies in the divider) by 2.0 to 2.9, the ratio of cell area to device area in the drawn op-amp and clamp.
+
+![Drawn op-amp](layout_mudprobe_opamp.png)
+
+![Drawn clamp](layout_mudprobe_clamp.png)
+
+Both pictures are drawn from the GDS that `make build` writes, by layout/plot.py.
+
+## Power-up, recovery and stability
+
+The bias reaches 90% of its design current within 22.9 us at worst, from a 10 us supply ramp and from the zero-current state (startup bench, whole run).
+
+With settle_n used as in the operating conditions, `in` follows vref through the settle switch. In the tran bench, vref rises with 36 ms and settle_n is released at 250 ms. Over the gain window 10 to 20 ms after release, `in` sits 0.23 to 0.26 mV below vref (settled_after_release). The output therefore rests about 25 mV below vref (0.875 V against 0.9 V at tt) and drifts by about 1 V/s, 0.880 to 0.871 V across the window at tt, because vref is still rising by about 18 uV/ms and `in` follows it only through R_p and the electrode, a time constant of about 50 ms. The tran bench removes that drift before it fits the sine.
+
+Without settle_n, only the clamp pulls `in` to vref (settle bench, whole run, time until `in` stays within 1 mV of vref):
+
+| Event | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Electrode step of -200 mV | 430 ms | 524 ms | 346 ms |
+| Electrode step of +200 mV | 192 ms | 219 ms | 168 ms |
+| Power-up from 0 V with the electrode at 0 V | 1336 ms | 1525 ms | 1120 ms |
+
+A recovery with settle_n pulsed low after an electrode step has not been run.
+
+The channel's loop has 93.9 degrees of phase margin at worst (stability bench) and 93.3 degrees over the crossings. The op-amp alone needs a closed-loop gain of 21.5 dB (12) or more for 60 degrees of margin under resistive feedback: the openloop bench of the op-amp's cell run prints min_gain_60deg_db of 19.5 dB at tt, 17.8 dB at ss_cold and 21.5 dB at ff_hot. It must not be used as a follower, whose phase margin is -7.7 degrees at ff_hot.
+
+## Behavioural model
+
+model/mudprobe.va is a Verilog-A module, compiled by OpenVAF (`make model`) into build/model/mudprobe.osdi. It has the channel's analog ports vdd, vss, in, vref and out, and reads as the channel's equations.
+
+- R_p and C_in from `in` to vref, with R_p's thermal noise, and the rails' coupling capacitances into `in`. The electrode is not inside: the system bench keeps its own.
+- The op-amp as a DC gain a0 with a first pole at gbw/a0 and a second pole, inside the divider's loop of ratio beta. The gain is a0/(1 + a0 beta) and the high corner lies near beta gbw.
+- Input-referred white and flicker noise of the amplifier, an input offset vos, and the divider current into vref.
+- Each rail reaches the output in phase and through a derivative, both taken from the amplifier's response at 1 kHz.
+
+Every filter is built from internal nodes and ddt, since OpenVAF is continuous-time only. The model has no trim or settle pins: the trim enters through R_p at the trimmed code. It does not model power-up, recovery, clipping or slewing.
+
+### Parameters
+
+The model bench (`python3 -m mudprobe.model`, the model bench of the whole run) runs the trim search, then the divider, the op-amp open and closed loop with its real load, and the clamp at the picked code, each through signoff's corner header and netlists. It writes the parameters to model_parameters.spice in its run folder.
+
+| Parameter | Meaning | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rp | clamp resistance at the picked code (ohm) | 49.2e6 | 50.7e6 | 47.5e6 |
+| cin | capacitance from in to vref (F) | 0.489e-12 | 0.435e-12 | 0.589e-12 |
+| c_vdd, c_vss | capacitance from each rail to in (F) | 56e-15, 57e-15 | 67e-15, 54e-15 | 54e-15, 58e-15 |
+| beta | divider ratio | 0.0100 | 0.0100 | 0.0100 |
+| r_divider | divider resistance (ohm) | 488e3 | 545e3 | 430e3 |
+| a0 | op-amp gain at 1 Hz | 13974 | 13264 | 14182 |
+| gbw | gain-bandwidth at the loop's crossover (Hz) | 1.594e6 | 1.236e6 | 2.084e6 |
+| f_second | second pole from the phase at the crossover (Hz) | 271e3 | 256e3 | 285e3 |
+| vos | systematic input offset (V) | 2.5e-6 | 5.4e-6 | 0.8e-6 |
+| noise_white | white density (V^2/Hz) | 1.27e-15 | 1.35e-15 | 1.23e-15 |
+| noise_flicker, noise_exponent | flicker density at 1 Hz (V^2/Hz) and slope | 3.03e-13, 0.85 | 3.35e-13, 0.85 | 2.71e-13, 0.85 |
+| gain_vdd, tau_vdd | vdd to out, in phase and derivative (s) | -1.4e-4, 8.1e-7 | -1.1e-3, 9.5e-7 | 2.5e-6, 6.8e-7 |
+| gain_vss, tau_vss | vss to out, in phase and derivative (s) | 3.5e-3, 7.7e-6 | 5.6e-3, 1.0e-5 | 2.2e-3, 5.7e-6 |
+| vdd_nominal | supply of the corner (V) | 1.8 | 1.62 | 1.98 |
+
+### Model against transistors
+
+The model runs in the same electrode fixture as the transistors, at the same code. The row model_gain holds the gain error at 1 kHz to 0.3 dB. The other figures are printed beside it.
+
+| Figure | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
+|---|---|---|---|---|---|---|
+| Gain at 1 kHz (dB) | 39.9005 | 39.9011 | 39.8891 | 39.8898 | 39.9046 | 39.9044 |
+| Low corner (Hz) | 3.2157 | 3.2159 | 3.1151 | 3.1153 | 3.3333 | 3.3333 |
+| High corner (Hz) | 17138 | 17334 | 13186 | 13219 | 22726 | 22828 |
+| Noise, 300 Hz to 7.5 kHz (uVrms) | 3.427 | 3.414 | 3.553 | 3.556 | 3.339 | 3.345 |
+| Supply rejection from vdd (dB) | 82.79 | 82.95 | 82.06 | 82.13 | 83.34 | 83.52 |
+| Supply rejection from vss (dB) | 66.12 | 66.13 | 63.77 | 63.73 | 68.68 | 68.61 |
+
+The model's high corner lies 0.2% to 1.1% below the transistors'.
+
+### Use in ngspice
+
+Load the compiled model before the netlist, give the instance a name that starts with N, and take the card of the wanted corner from the model bench's run folder.
+
+```
+* one mudprobe channel as its model
+.include model_parameters.spice
+nchannel vdd vss in vref out channel_model
+celectrode electrode in 1n
+rsample out sample 1k
+csample sample vss 2p
+
+.control
+pre_osdi build/model/mudprobe.osdi
+.endc
+```
+
+model_parameters.spice holds one `.model channel_model mudprobe ...` line. The system bench keeps the electrode, the sampling load and the reference's source resistance outside the model, as the transistors' fixture does. A channel's random offset can be drawn from the sigma above and set as vos.

@@ -106,7 +106,7 @@ Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
 
 `make gain-mismatch` runs 300 fixed-seed mismatch samples of the ac bench at tt with `signoff sim sweeps/gain_mismatch.toml ac --corner tt --samples 300` and records the output in runs/gain_mismatch.md. With the extracted core, the mean gain is 39.90 dB with a sigma of 0.040 dB, so 3 sigma is 0.12 dB against the plan's budget of 0.45 dB.
 
-Neither target runs in CI. Rows still open, with their reasons, are listed in signoff/pending, which CI prints.
+Neither target runs in CI. signoff/pending, the list of open rows that CI prints, is empty.
 
 doc/datasheet.md gives the results at each corner, the trim procedure, the error budget, the areas, the recovery times and the model's parameters.
 
@@ -133,7 +133,7 @@ The channel has no logic. The trim and settle pins are static levels driven from
 | `make test` | runs the measurement tests under tests/ |
 | `make build` | writes the generated divider netlist, draws the core's GDS and compiles the model into build/ |
 | `make model` | compiles model/mudprobe.va with OpenVAF into build/model/mudprobe.osdi |
-| `make check` | builds the generated netlists and the layout, runs the tests and `signoff run` on each configuration in signoff/ |
+| `make check` | builds the generated netlists, the layout and the model, runs the tests and `signoff run` on each configuration in signoff/ |
 | `make plots` | draws the layout pictures from the built GDS, and the gain and noise curves from the model bench of the last whole run, into doc/ |
 | `make crossings` | runs the short benches at the crossing corners and writes runs/crossings.md (outside CI) |
 | `make gain-mismatch` | runs 300 mismatch samples of the ac bench and writes runs/gain_mismatch.md (outside CI) |

@@ -67,7 +67,7 @@ settle_n must be held low through power-up. A column reference filtered to rejec
 
 ## Results
 
-Whole run, at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors). The benches run at the untrimmed code 4, except the trim and model benches, which use the code that the trim search picks. The last whole run ended in SIGNOFF PASS.
+Whole run, at the three corners of the specification, tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors). The benches run at the untrimmed code 4, except the trim and model benches, which use the code that the trim search picks. The last whole run ended in SIGNOFF PASS.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -122,7 +122,7 @@ Low corner at every code and corner, from the trim bench of the whole run (Hz):
 | 6 | 4.019 | 3.463 | 4.686 | 1.250 |
 | 7 | 4.411 | 3.815 | 5.119 | 1.371 |
 
-The bold entries are the codes that the trim search picks. The ratios at ss_cold and ff_hot differ from those at tt by 1.4% at most for codes 1 to 7 and by 2.7% at code 0. The trim search in the benches does the same by simulation: it runs every code and picks the one nearest 3.2 Hz. After trim the corner lies within 5% of 3.2 Hz at every corner, against the specification's window of 1 to 10 Hz. The untrimmed spread is 2.75 to 3.79 Hz.
+The bold entries are the codes that the trim search picks. The ratios at ss_cold and ff_hot differ from those at tt by 1.4% at most for codes 1 to 7 and by 2.7% at code 0. The trim search in the benches does the same by simulation. It runs every code and picks the one nearest 3.2 Hz. After trim the corner lies within 5% of 3.2 Hz at every corner, against the specification's window of 1 to 10 Hz. The untrimmed spread is 2.75 to 3.79 Hz.
 
 The trim acts on the low corner alone. It changes neither gain nor offset.
 
@@ -213,18 +213,18 @@ Without settle_n, only the clamp pulls `in` to vref (settle bench, whole run, ti
 
 A recovery with settle_n pulsed low after an electrode step has not been run.
 
-The channel's loop has 93.9 degrees of phase margin at worst (stability bench) and 93.3 degrees over the crossings. The op-amp alone needs a closed-loop gain of 21.5 dB (12) or more for 60 degrees of margin under resistive feedback: the openloop bench of the op-amp's cell run prints min_gain_60deg_db of 19.5 dB at tt, 17.8 dB at ss_cold and 21.5 dB at ff_hot. It must not be used as a follower, whose phase margin is -7.7 degrees at ff_hot.
+The channel's loop has 93.9 degrees of phase margin at worst (stability bench) and 93.3 degrees over the crossings. The op-amp alone needs a closed-loop gain of 21.5 dB (12) or more for 60 degrees of margin under resistive feedback. The openloop bench of the op-amp's cell run prints min_gain_60deg_db of 19.5 dB at tt, 17.8 dB at ss_cold and 21.5 dB at ff_hot. It must not be used as a follower, whose phase margin is -7.7 degrees at ff_hot.
 
 ## Behavioural model
 
 model/mudprobe.va is a Verilog-A module, compiled by OpenVAF (`make model`) into build/model/mudprobe.osdi. It has the channel's analog ports vdd, vss, in, vref and out, and reads as the channel's equations.
 
-- R_p and C_in from `in` to vref, with R_p's thermal noise, and the rails' coupling capacitances into `in`. The electrode is not inside: the system bench keeps its own.
+- R_p and C_in from `in` to vref, with R_p's thermal noise, and the rails' coupling capacitances into `in`. The electrode is not inside, since the system bench keeps its own.
 - The op-amp as a DC gain a0 with a first pole at gbw/a0 and a second pole, inside the divider's loop of ratio beta. The gain is a0/(1 + a0 beta) and the high corner lies near beta gbw.
 - Input-referred white and flicker noise of the amplifier, an input offset vos, and the divider current into vref.
 - Each rail reaches the output in phase and through a derivative, both taken from the amplifier's response at 1 kHz.
 
-Every filter is built from internal nodes and ddt, since OpenVAF is continuous-time only. The model has no trim or settle pins: the trim enters through R_p at the trimmed code. It does not model power-up, recovery, clipping or slewing.
+Every filter is built from internal nodes and ddt, since OpenVAF is continuous-time only. The model has no trim or settle pins, and the trim enters through R_p at the trimmed code. It does not model power-up, recovery, clipping or slewing.
 
 ### Parameters
 

@@ -56,7 +56,7 @@ Findings of the plan's review
      - A model error printed with its sign passes the dB row, and a model at code 4 misses the trimmed corner.
      - moderate
      - gain_error_db is a magnitude, and the model takes the clamp at the code that the trim search picks.
-     - tests/test_model.py runs the model 0.5 dB high and 0.5 dB low in the fixture and both exceed the row's 0.3 dB. The model bench runs the trim search, takes R_p at the picked code, and fails when the transistors' f_low at that code differs from the search's by more than 1%. In `signoff run signoff/mudprobe.toml` (extracted op-amp and clamp) the model's f_low lies within 0.01% of the transistors' at every corner.
+     - tests/test_model.py runs the model 0.5 dB high and 0.5 dB low in the fixture and both exceed the row's 0.3 dB. The model bench runs the trim search, takes R_p at the picked code, prints the search's trim_f_low_hz beside the model's and the transistors' f_low, and fails when the transistors' f_low at that code differs from the search's by more than 1%. In `signoff run signoff/mudprobe.toml` (extracted op-amp and clamp) the model's f_low lies within 0.01% of the transistors' at every corner.
      - delivered
    * - 8
      - One narrow R1 unit costs about 0.55 dB of gain at 3 sigma.

@@ -120,4 +120,14 @@ The first model took each rail's gain to the output from the amplifier with its 
 Model's gain 0.017 dB high on ideal cells
 -----------------------------------------
 
-On the ideal stand-in cells of tests/cases/ideal_cells_pole.spice the first model's gain was 0.017 dB above the channel's, and its low corner 0.2% higher, the same as on the extracted core. The model's output source returned its current through vref, so the divider's signal current never crossed the fixture's 10 ohm reference resistance, while in the channel it does, both in the gain and in the clamp's return. The output now drives its load from the rails, and the divider's current (out - vref)/r_divider enters vref, with r_divider from the divider's block run. The error on the ideal cells fell to under 0.0001 dB.
+On the ideal stand-in cells of tests/cases/ideal_cells_pole.spice (the model bench run as tests/test_model.py runs it) the first model's gain was 0.017 dB above the channel's, and its low corner 0.2% higher, the same as on the extracted core. The model's output source returned its current through vref, so the divider's signal current never crossed the fixture's 10 ohm reference resistance, while in the channel it does, both in the gain and in the clamp's return. The output now drives its load from the rails, and the divider's current (out - vref)/r_divider enters vref, with r_divider from the divider's block run. The error on the ideal cells fell to under 0.0001 dB.
+
+Compiled model missing from the model's decks
+---------------------------------------------
+
+The first model deck loaded the OSDI file with its path in quotes, and ngspice took the quotes as part of the name, so the run stopped with "Error opening osdi lib". signoff also writes an osdi line into the .spiceinit of its own folder, but a command bench's decks run in a folder whose own .spiceinit ngspice reads instead. The model's deck now loads build/model/mudprobe.osdi itself with pre_osdi and an unquoted path, and the bench fails with a plain message when `make model` has not built it.
+
+Vectors named after currents
+----------------------------
+
+A vector made from a source current, such as -i(vinput), is written to the raw file as i(input_admittance), so the first block run could not find input_admittance. Each such vector is now set to no type with settype before it is written.

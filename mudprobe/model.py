@@ -259,24 +259,17 @@ def run(settings, name, text, raw_names):
 
 
 def check_bias(run_result, name):
-    current = abs(run_result.check("rb_current"))
-    if abs(current - trim.RB_CURRENT_A) > trim.RB_TOLERANCE * trim.RB_CURRENT_A:
-        raise ModelError(f"{name}: R_B current is {current * 1e6:.3g} uA, off 1 uA by more than half")
+    try:
+        trim.check_bias_current(run_result.check("rb_current"))
+    except trim.TrimError as error:
+        raise ModelError(f"{name}: {error}") from None
 
 
 def check_input(run_result, name):
-    offset = run_result.check("in_offset")
-    if not abs(offset) <= trim.IN_OFFSET_LIMIT_V:
-        raise ModelError(f"{name}: v(in) - vref is {offset * 1e3:.3g} mV, beyond 1 mV")
-
-
-def _head(title, settings):
-    header_text = settings.header.read_text(errors="replace")
-    vdd_line = "" if trim.VDD_PARAM_PATTERN.search(header_text) else f".param vdd={settings.vdd!r}\n"
-    return f"""* {title}
-.include "{settings.header}"
-.include "{settings.netlist}"
-{vdd_line}"""
+    try:
+        trim.check_input_offset(run_result.check("in_offset"))
+    except trim.TrimError as error:
+        raise ModelError(f"{name}: {error}") from None
 
 
 # BLOCK DECKS
@@ -297,7 +290,7 @@ def rail_runs(signal_source, prefix, vectors, before_write=()):
 
 
 def divider_deck(settings):
-    return _head("mudprobe model block divider", settings) + """
+    return trim.deck_head("mudprobe model block divider", settings) + """
 * SUPPLY AND REFERENCE
 vground vss 0 0
 vreference vref vss {vdd/2}
@@ -319,7 +312,7 @@ write divider_ratio.raw v(fb) v(out) drive_current
 
 
 def open_loop_deck(settings):
-    return _head("mudprobe model block open loop", settings) + f"""
+    return trim.deck_head("mudprobe model block open loop", settings) + f"""
 * SUPPLY AND REFERENCE
 vground vss 0 0
 vsupply vdd vss {{vdd}}
@@ -355,7 +348,7 @@ write open_loop.raw v(out) v(inp)
 
 
 def closed_loop_deck(settings):
-    return _head("mudprobe model block closed loop", settings) + f"""
+    return trim.deck_head("mudprobe model block closed loop", settings) + f"""
 * SUPPLY AND REFERENCE
 * Every source is referred to ground, so a ripple on vss reaches the amplifier alone.
 vground vss 0 dc 0 ac 0
@@ -404,12 +397,8 @@ write closed_loop_noise.raw inoise_spectrum
 
 
 def clamp_deck(settings, code):
-    return _head(f"mudprobe model block clamp code {code}", settings) + f"""
-.param code={code}
-.param bit0={{code-2*floor(code/2)}}
-.param bit1={{floor(code/2)-2*floor(code/4)}}
-.param bit2={{floor(code/4)-2*floor(code/8)}}
-
+    bit0, bit1, bit2 = (code >> bit & 1 for bit in range(3))
+    return trim.deck_head(f"mudprobe model block clamp code {code}", settings) + f"""
 * SUPPLY AND REFERENCE
 vground vss 0 0
 vsupply vdd vss {{vdd}}
@@ -422,9 +411,9 @@ xclamp vss in vref nb trim0 trim1 trim2 settle_n mudprobe_clamp
 vinput in vref dc 0 ac 1
 
 * STATIC PINS
-vtrim0 trim0 vss {{bit0*vdd}}
-vtrim1 trim1 vss {{bit1*vdd}}
-vtrim2 trim2 vss {{bit2*vdd}}
+vtrim0 trim0 vss {{{bit0}*vdd}}
+vtrim1 trim1 vss {{{bit1}*vdd}}
+vtrim2 trim2 vss {{{bit2}*vdd}}
 vsettle settle_n vss {{vdd}}
 
 .nodeset v(pb)={{vdd-1.08}} v(nb)=0.57
@@ -471,7 +460,7 @@ nchannel vdd vss in vref out channel_model
     else:
         raise ModelError(f"kind '{kind}' is neither transistors nor model")
 
-    return _head(title, settings) + f"""
+    return trim.deck_head(title, settings) + f"""
 {channel}
 * SOURCES
 * Every source is referred to ground, so a ripple on vss reaches the channel alone.
@@ -625,11 +614,13 @@ def channel_run(settings, code, kind, parameters=None):
 COMPARED = ("gain_db", "f_low_hz", "f_high_hz", "noise_uvrms", "psrr_vdd_db", "psrr_vss_db")
 
 
-def figure_lines(model, transistors, parameters, code, notes):
+def figure_lines(model, transistors, parameters, code, notes, trimmed):
     lines = [f"gain_error_db = {gain_error_db(model['gain_db'], transistors['gain_db']):.6g}"]
     for name in COMPARED:
         lines.append(f"model_{name} = {model[name]:.6g}")
         lines.append(f"transistor_{name} = {transistors[name]:.6g}")
+        if name == "f_low_hz":
+            lines.append(f"trim_f_low_hz = {trimmed[code]:.6g}")
     for name in ("f_low_hz", "f_high_hz", "noise_uvrms"):
         stem = name.rsplit("_", 1)[0]
         lines.append(f"{stem}_error_pct = {error_percent(model[name], transistors[name]):.6g}")
@@ -679,7 +670,7 @@ def main(environ=None):
                 f"transistors' low corner {transistors['f_low_hz']:.4g} Hz differs from the trim "
                 f"search's {trimmed[code]:.4g} Hz at code {code}"
             )
-        lines = figure_lines(model, transistors, parameters, code, notes)
+        lines = figure_lines(model, transistors, parameters, code, notes, trimmed)
     except (ModelError, trim.TrimError, raw.RawFileError) as error:
         print(f"model bench failed{where}: {error}", file=sys.stderr)
         return 1

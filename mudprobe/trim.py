@@ -82,17 +82,22 @@ def deck_title(code):
     return f"mudprobe trim code {code}"
 
 
-def deck_text(code, settings):
+def deck_head(title, settings):
+    """Title line, corner header and netlist of a deck, with the supply where the header lacks it."""
     # The supply comes from the header when it sets vdd, so a corner's header and the
     # deck never disagree; the operating-point check holds v(vdd) to SIGNOFF_VDD.
     header_text = settings.header.read_text(errors="replace")
     vdd_line = "" if VDD_PARAM_PATTERN.search(header_text) else f".param vdd={settings.vdd!r}\n"
-    raw_name = deck_name(code) + ".raw"
-
-    return f"""* {deck_title(code)}
+    return f"""* {title}
 .include "{settings.header}"
 .include "{settings.netlist}"
-{vdd_line}.include "{FIXTURE}"
+{vdd_line}"""
+
+
+def deck_text(code, settings):
+    raw_name = deck_name(code) + ".raw"
+
+    return deck_head(deck_title(code), settings) + f""".include "{FIXTURE}"
 
 * SUPPLY AND PINS
 vground vss 0 0
@@ -145,6 +150,20 @@ def printed_checks(output):
         raise TrimError(str(error)) from None
 
 
+def check_bias_current(current):
+    current = abs(current)
+    if abs(current - RB_CURRENT_A) > RB_TOLERANCE * RB_CURRENT_A:
+        raise TrimError(
+            f"R_B current is {current * 1e6:.3g} uA, off 1 uA by more than half "
+            "(operating point failed or bias dead)"
+        )
+
+
+def check_input_offset(offset):
+    if not abs(offset) <= IN_OFFSET_LIMIT_V:
+        raise TrimError(f"v(in) - vref is {offset * 1e3:.3g} mV, beyond 1 mV (clamp not holding in)")
+
+
 def check_operating_point(code, checks, vdd):
     """Raise on an operating point that is not the intended one at this corner and code."""
     expected = ("rb_current", "in_offset", "supply", "trim0_level", "trim1_level", "trim2_level", "leg_top")
@@ -156,16 +175,8 @@ def check_operating_point(code, checks, vdd):
     if abs(supply - vdd) > VDD_TOLERANCE_V:
         raise TrimError(f"supply is {supply:.4g} V, not SIGNOFF_VDD = {vdd:g} V")
 
-    current = abs(checks["rb_current"])
-    if abs(current - RB_CURRENT_A) > RB_TOLERANCE * RB_CURRENT_A:
-        raise TrimError(
-            f"R_B current is {current * 1e6:.3g} uA, off 1 uA by more than half "
-            "(operating point failed or bias dead)"
-        )
-
-    offset = checks["in_offset"]
-    if not abs(offset) <= IN_OFFSET_LIMIT_V:
-        raise TrimError(f"v(in) - vref is {offset * 1e3:.3g} mV, beyond 1 mV (clamp not holding in)")
+    check_bias_current(checks["rb_current"])
+    check_input_offset(checks["in_offset"])
 
     for bit in range(3):
         level = checks[f"trim{bit}_level"]

@@ -291,6 +291,7 @@ def test_command_model_agrees_with_the_stand_in_channel(ideal_run):
     assert found["transistor_gain_db"] == pytest.approx(39.854, abs=2e-3)
     assert found["gain_error_db"] < 1e-3
     assert found["model_f_low_hz"] == pytest.approx(found["transistor_f_low_hz"], rel=1e-3)
+    assert found["trim_f_low_hz"] == pytest.approx(found["transistor_f_low_hz"], rel=1e-3)
     assert found["model_f_high_hz"] == pytest.approx(found["transistor_f_high_hz"], rel=1e-3)
     assert found["model_psrr_vdd_db"] == pytest.approx(found["transistor_psrr_vdd_db"], abs=0.1)
 

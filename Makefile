@@ -8,7 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 
 # GENERATED NETLISTS, LAYOUT AND MODEL
-build: build/circuit/divider.spice build/gds/mudprobe_opamp.gds build/gds/mudprobe_clamp.gds model
+LEAVES := opamp clamp
+GDS := $(foreach leaf,$(LEAVES),build/gds/mudprobe_$(leaf).gds)
+
+build: build/circuit/divider.spice $(GDS) model
 
 model: build/model/mudprobe.osdi
 
@@ -19,8 +22,8 @@ build/model/mudprobe.osdi: model/mudprobe.va
 build/circuit/divider.spice: circuit/divider.py
 	$(PYTHON) circuit/divider.py $@
 
-build/gds/mudprobe_opamp.gds build/gds/mudprobe_clamp.gds &: layout/core.py
-	$(PYTHON) layout/core.py build/gds
+build/gds/mudprobe_%.gds: layout/%.py layout/devices.py
+	$(PYTHON) layout/$*.py build/gds
 
 # MAIN FUNCTION AT TYPICAL
 sim: build

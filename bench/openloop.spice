@@ -17,6 +17,9 @@ xbias vdd vss pb nb mudprobe_bias
 xopamp vdd_opamp vss inp inn out pb mudprobe_opamp
 xdivider out fb vref vss mudprobe_divider
 
+* BIAS MONITOR
+.include bench/monitor.spice
+
 * LOAD
 rsample out sample 1k
 csample sample vss 2p
@@ -38,7 +41,7 @@ xtail_replica tail_copy pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4
 
 .nodeset v(pb)={vdd-1.08} v(nb)=0.57 v(out)={vdd/2}
 
-.save v(vdd) v(out) v(xopamp.tail) v(xopamp.first) v(xopamp.mirror) i(vopamp) @r.xbias.xrb1.rbody[i]
+.save v(vdd) v(out) v(xopamp.tail) v(xopamp.first) v(xopamp.mirror) i(vopamp) i(emonitor)
 + @m.xtail_replica.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
@@ -47,7 +50,7 @@ xtail_replica tail_copy pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4
 * The figures below use the check frequency, which lies outside the sweep when the
 * R_B current is off 1 uA by more than half, so their measures fail.
 op
-let rb_current = @r.xbias.xrb1.rbody[i]
+let rb_current = -4*i(emonitor)
 set check_hz = 1
 if abs(rb_current - 1e-6) gt 0.5e-6
   echo "operating point invalid, R_B current off by more than half"

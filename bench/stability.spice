@@ -17,6 +17,9 @@ xclamp vss in vref nb trim0 trim1 trim2 settle_n mudprobe_clamp
 xopamp vdd vss in fb amp pb mudprobe_opamp
 xdivider out fb vref vss mudprobe_divider
 
+* BIAS MONITOR
+.include bench/monitor.spice
+
 * LOOP BREAK
 * The op-amp's output impedance near the crossover is a few kohm against the divider's
 * 500 kohm, so a series voltage source alone reads the loop gain.
@@ -28,7 +31,7 @@ vinject out amp dc 0 ac 1
 * OPERATING POINT
 .nodeset v(pb)={vdd-1.08} v(nb)=0.57 v(in)={vdd/2} v(out)={vdd/2}
 
-.save v(in) v(vref) v(out) v(amp) v(xopamp.tail) @r.xbias.xrb1.rbody[i]
+.save v(in) v(vref) v(out) v(amp) v(xopamp.tail) i(emonitor)
 
 .control
 
@@ -36,7 +39,7 @@ vinject out amp dc 0 ac 1
 * The crossover search starts at the check frequency, which lies outside the sweep when
 * the R_B current is off 1 uA by more than half or in is more than 1 mV from vref.
 op
-let rb_current = @r.xbias.xrb1.rbody[i]
+let rb_current = -4*i(emonitor)
 let in_error = abs(v(in) - v(vref))
 let tail_v = v(xopamp.tail)
 echo "operating point: R_B $&rb_current A, in - vref $&in_error V, tail $&tail_v V"

@@ -17,15 +17,15 @@ vsettle settle_source vss 0
 cstate_pb xdut.pb vss 1f ic={zero_state*vdd}
 cstate_nb xdut.nb vss 1f ic=0
 
-.save @r.xdut.xbias.xrb1.rbody[i] v(xdut.pb) v(xdut.nb)
+.save i(emonitor) v(xdut.pb) v(xdut.nb)
 
 .control
 
 * DESIGN CURRENT
-* The operating point is the intended solution at this corner; a run whose R_B current
-* is off 1 uA by more than half prints no figure.
+* The operating point is the intended solution at this corner; a run whose R_B current,
+* read from the fixture's monitor, is off 1 uA by more than half prints no figure.
 op
-let design_current = @r.xdut.xbias.xrb1.rbody[i]
+let design_current = -4*i(emonitor)
 let threshold = 0.9*design_current
 set threshold_level = $&threshold
 echo "design current $&design_current A"
@@ -39,7 +39,7 @@ alterparam nodeset_scale=0
 reset
 * A run that ends below 90% prints no value.
 tran 0.05u 200u uic
-let rb_current = @r.xdut.xbias.xrb1.rbody[i]
+let rb_current = -4*i(emonitor)
 let ramp_time = 0
 meas tran ramp_time when rb_current=$threshold_level rise=1
 meas tran ramp_final find rb_current at=200u
@@ -52,7 +52,7 @@ end
 alterparam zero_state=1
 reset
 tran 0.05u 200u uic
-let rb_current = @r.xdut.xbias.xrb1.rbody[i]
+let rb_current = -4*i(emonitor)
 let zero_time = 0
 meas tran zero_time when rb_current=$threshold_level rise=1
 meas tran zero_final find rb_current at=200u

@@ -13,6 +13,7 @@ from mudprobe import corner, ngspice, raw, trim
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "mudprobe.osdi"
 SURROUNDINGS = ROOT / "bench" / "surroundings.spice"
+MONITOR = ROOT / "bench" / "monitor.spice"
 
 REFERENCE_HZ = 1e3
 OPEN_LOOP_DC_HZ = 1.0
@@ -320,6 +321,7 @@ vreference vref vss {{vdd/2}}
 
 * AMPLIFIER WITH ITS LOAD
 xbias vdd vss pb nb mudprobe_bias
+.include "{MONITOR}"
 xopamp vdd vss inp inn out pb mudprobe_opamp
 xdivider out fb vref vss mudprobe_divider
 rsample out sample 1k
@@ -337,7 +339,7 @@ cground inn vref 1
 .control
 set filetype=binary
 op
-let rb_current = @r.xbias.xrb1.rbody[i]
+let rb_current = {trim.RB_CURRENT}
 echo "{CHECK_MARK} rb_current $&rb_current"
 ac dec 40 0.1 100meg
 write open_loop.raw v(out) v(inp)
@@ -358,6 +360,7 @@ vreference vref 0 dc {{vdd/2}} ac 0
 * AMPLIFIER WITH ITS LOAD
 * The input is held at vref by an ideal source, which also measures its current.
 xbias vdd vss pb nb mudprobe_bias
+.include "{MONITOR}"
 xopamp vdd vss in fb out pb mudprobe_opamp
 xdivider out fb vref vss mudprobe_divider
 rsample out sample 1k
@@ -371,7 +374,7 @@ set filetype=binary
 
 * OPERATING POINT
 op
-let rb_current = @r.xbias.xrb1.rbody[i]
+let rb_current = {trim.RB_CURRENT}
 let out_offset = v(out) - v(vref)
 echo "{CHECK_MARK} rb_current $&rb_current"
 echo "{CHECK_MARK} out_offset $&out_offset"
@@ -407,6 +410,7 @@ vreference vref vss {{vdd/2}}
 * CLAMP AND ITS BIAS
 * The input is held at vref by an ideal source, which also measures its current.
 xbias vdd vss pb nb mudprobe_bias
+.include "{MONITOR}"
 xclamp vss in vref nb trim0 trim1 trim2 settle_n mudprobe_clamp
 vinput in vref dc 0 ac 1
 
@@ -421,7 +425,7 @@ vsettle settle_n vss {{vdd}}
 .control
 set filetype=binary
 op
-let rb_current = @r.xbias.xrb1.rbody[i]
+let rb_current = {trim.RB_CURRENT}
 echo "{CHECK_MARK} rb_current $&rb_current"
 ac dec 20 0.01 10k
 let input_admittance = -i(vinput)
@@ -444,7 +448,7 @@ def channel_deck(settings, code, kind, parameters=None):
 """
         preamble = ""
         code_lines = f"alterparam code={code}\nreset\n"
-        checks = f"""let rb_current = @r.xdut.xbias.xrb1.rbody[i]
+        checks = f"""let rb_current = {trim.RB_CURRENT}
 echo "{CHECK_MARK} rb_current $&rb_current"
 """
     elif kind == "model":

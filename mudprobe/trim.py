@@ -24,7 +24,9 @@ STOP_HZ = 10e3
 POINTS_PER_DECADE = 50
 
 FIXTURE = Path(__file__).resolve().parent.parent / "bench" / "fixture.spice"
-RB_CURRENT = "@r.xdut.xbias.xrb1.rbody[i]"
+# The fixture's bias monitor copies one of the four nb diode units.
+RB_MONITOR = "i(emonitor)"
+RB_CURRENT = f"-4*{RB_MONITOR}"
 CHECK_MARK = "trim_check"
 
 VDD_PARAM_PATTERN = re.compile(r"^\s*\.param\b.*\bvdd\s*=", re.IGNORECASE | re.MULTILINE)
@@ -106,7 +108,7 @@ vreference vref_source vss {{vdd/2}}
 vsettle settle_source vss {{vdd}}
 vsignal sig vss dc 0 ac 1
 
-.save v(sample) v(sig) v(in) v(vref) v(vdd) v(vss) v(trim0) v(trim1) v(trim2) {LEG_NODE} {RB_CURRENT}
+.save v(sample) v(sig) v(in) v(vref) v(vdd) v(vss) v(trim0) v(trim1) v(trim2) {LEG_NODE} {RB_MONITOR}
 
 .control
 set filetype=binary

@@ -84,7 +84,7 @@ gain-mismatch: build
 		echo "$$ $(SIGNOFF) sim sweeps/gain_mismatch.toml ac --corner tt --samples 300"; \
 		cat build/logs/gain_mismatch.txt; \
 		echo '```'; echo; \
-		echo "Three sigma of gain_db, from the gain_sigma row: $${three_sigma:-not found} dB (plan budget 0.45 dB)."; \
+		echo "Three sigma of gain_db, from the gain_sigma row: $${three_sigma:-not found} dB (the project's budget is 0.45 dB)."; \
 	} > runs/gain_mismatch.md; \
 	[ -n "$$three_sigma" ] || status=1; exit $$status
 

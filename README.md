@@ -61,7 +61,7 @@ The core is the op-amp and the clamp, drawn by layout/core.py with klayout.db in
 | mudprobe_opamp | 23918 um2 (167.6 x 142.7 um) | input pair as four rows of eight units in ABBAABBA over BAABBAAB, a dummy row above and below and a dummy gate at each row end, in one n-well on tail with a tap strip between rows; diode and load legs on one centroid in the middle column of the NMOS array, with the driver legs beside them and dummy units at the row ends; the 38 x 38 um MIM over the NMOS array | open_loop_gain, 82.45 dB at ss_cold (80 dB min) | signoff/opamp.toml |
 | mudprobe_clamp | 6383 um2 (85.4 x 74.8 um) | Mp and replica units as a checkerboard of one centroid in a 7 x 9 array with a ring of dummies, all in one n-well on vref with a tap strip under every row; the nb legs in one row inside a p+ guard ring | clamp_f_low, 2.75 to 3.79 Hz at code 4 (1 to 10 Hz) | signoff/clamp.toml |
 
-The areas are the figures area_um2 of `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml`. Together they come to 0.0303 mm2, 1% over the plan's budget of 0.03 mm2 for the core. The bias and divider are not drawn. doc/datasheet.md estimates their area from their device area. doc/layout_mudprobe_opamp.png and doc/layout_mudprobe_clamp.png are drawn from the GDS that `make build` writes, by layout/plot.py (`make plots`).
+The areas are the figures area_um2 of `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml`. Together they come to 0.0303 mm2, 1% over the project's budget of 0.03 mm2 for the core. The bias and divider are not drawn. doc/datasheet.md estimates their area from their device area. doc/layout_mudprobe_opamp.png and doc/layout_mudprobe_clamp.png are drawn from the GDS that `make build` writes, by layout/plot.py (`make plots`).
 
 ## Results
 
@@ -104,7 +104,7 @@ Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
 
 `make crossings` runs the openloop, trim, stability, startup, ac, noise, psrr and tran benches with `signoff sim sweeps/crossings.toml BENCH`, at the three corners and at six crossings of the specification's ranges: ss and ff at 70 C on 1.62 V, sf and fs at 1.8 V and 27 C, ss at 0 C on 1.62 V with low resistors and capacitors, and ff at 70 C on 1.98 V with high ones. It records what signoff printed in runs/crossings.md. The first cut missed tail_headroom at ss_cold_rc_low (0.131 V, runs/crossings_first_cut.md), and doc/failures.rst gives the mend. With the extracted core, every row holds at every crossing. The thinnest are tail_headroom, 0.171 V at ss_cold_rc_low, and open_loop_gain, 81.6 dB at ff_hot_low.
 
-`make gain-mismatch` runs 300 fixed-seed mismatch samples of the ac bench at tt with `signoff sim sweeps/gain_mismatch.toml ac --corner tt --samples 300` and records the output in runs/gain_mismatch.md. With the extracted core, the mean gain is 39.90 dB with a sigma of 0.040 dB, so 3 sigma is 0.12 dB against the plan's budget of 0.45 dB.
+`make gain-mismatch` runs 300 fixed-seed mismatch samples of the ac bench at tt with `signoff sim sweeps/gain_mismatch.toml ac --corner tt --samples 300` and records the output in runs/gain_mismatch.md. With the extracted core, the mean gain is 39.90 dB with a sigma of 0.040 dB, so 3 sigma is 0.12 dB against the project's budget of 0.45 dB.
 
 Neither target runs in CI. signoff/pending, the list of open rows that CI prints, is empty.
 

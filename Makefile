@@ -3,15 +3,15 @@ SIGNOFF ?= signoff
 OPENVAF ?= openvaf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model sim test signoff check crossings gain-mismatch plots clean
+.PHONY: all build model sim test signoff check crossings gain-mismatch trim-mismatch array characterisation plots clean
 
 all: build
 
 # GENERATED NETLISTS, LAYOUT AND MODEL
-LEAVES := opamp clamp
+LEAVES := opamp clamp bias divider
 GDS := $(foreach leaf,$(LEAVES),build/gds/mudprobe_$(leaf).gds)
 
-build: build/circuit/divider.spice $(GDS) model
+build: build/circuit/divider.spice $(GDS) build/gds/mudprobe.gds build/lef/mudprobe.lef model
 
 model: build/model/mudprobe.osdi
 
@@ -24,6 +24,21 @@ build/circuit/divider.spice: circuit/divider.py
 
 build/gds/mudprobe_%.gds: layout/%.py layout/devices.py
 	$(PYTHON) layout/$*.py build/gds
+
+# The divider's drawing takes its unit count from the netlist's generator.
+build/gds/mudprobe_divider.gds: circuit/divider.py
+
+# The macro draws its leaves again into its own GDS, as instances.
+build/gds/mudprobe.gds: layout/channel.py layout/devices.py $(foreach leaf,$(LEAVES),layout/$(leaf).py) circuit/divider.py
+	$(PYTHON) layout/channel.py build/gds
+
+# The macro's abstract, written by Magic from its GDS.
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/lef/mudprobe.lef: build/gds/mudprobe.gds layout/lef.tcl
+	@mkdir -p build/lef
+	GDS=build/gds/mudprobe.gds LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/mudprobe.log 2>&1 || { cat build/lef/mudprobe.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; cat build/lef/mudprobe.log; exit 1; }
 
 # MAIN FUNCTION AT TYPICAL
 sim: build
@@ -87,6 +102,100 @@ gain-mismatch: build
 		echo "Three sigma of gain_db, from the gain_sigma row: $${three_sigma:-not found} dB (the project's budget is 0.45 dB)."; \
 	} > runs/gain_mismatch.md; \
 	[ -n "$$three_sigma" ] || status=1; exit $$status
+
+# The trim search under 30 fixed-seed mismatch samples at the two extreme corners. The
+# last line is the farthest trimmed corner from 3.2 Hz over both mismatch ranges.
+TRIM_CORNERS := ss_cold ff_hot
+
+trim-mismatch: build
+	@mkdir -p build/logs; status=0; \
+	for corner in $(TRIM_CORNERS); do \
+		$(SIGNOFF) sim sweeps/trim_mismatch.toml trim --corner $$corner --samples 30 > build/logs/trim_mismatch_$$corner.txt 2>&1 || status=1; \
+	done; \
+	farthest=$$(cat $(foreach corner,$(TRIM_CORNERS),build/logs/trim_mismatch_$(corner).txt) | awk ' \
+		/^trim [a-z_]+ mismatch:/ { if (match($$0, /f_low_hz=[0-9.e+-]+\.\.[0-9.e+-]+/)) { \
+			split(substr($$0, RSTART + 9, RLENGTH - 9), range, /\.\./); \
+			for (i = 1; i <= 2; i++) { d = range[i] / 3.2 - 1; if (d < 0) d = -d; if (d > worst) worst = d }; found++ } } \
+		END { if (found == $(words $(TRIM_CORNERS))) printf "%.1f", 100 * worst }'); \
+	{ \
+		echo "# Trim under mismatch"; echo; \
+		echo "Written by make trim-mismatch, which copies what the commands below printed."; \
+		for corner in $(TRIM_CORNERS); do \
+			echo; echo '```'; \
+			echo "$$ $(SIGNOFF) sim sweeps/trim_mismatch.toml trim --corner $$corner --samples 30"; \
+			cat build/logs/trim_mismatch_$$corner.txt; \
+			echo '```'; \
+		done; \
+		echo; echo "Farthest trimmed corner from 3.2 Hz over both ranges: $${farthest:-not found} %."; \
+	} > runs/trim_mismatch.md; \
+	[ -n "$$farthest" ] || status=1; exit $$status
+
+# The array example on the card of a model bench run at tt, for three source resistances
+# of the shared reference. The last line is the worst crosstalk of each run, and a
+# missing card or a run that prints no worst crosstalk fails the target.
+ARRAY_RESISTANCES := 1 10 100
+
+array: build
+	@mkdir -p build/array; status=0; \
+	rm -f build/array/model_parameters.spice; \
+	printf 'include = "signoff/mudprobe.toml"\nname = "array"\n' > build/array/array.toml; \
+	printf 'set num_threads=1\n' > build/array/.spiceinit; \
+	cp build/model/mudprobe.osdi build/array/; \
+	$(SIGNOFF) sim build/array/array.toml model --corner tt > build/array/model_tt.txt 2>&1 || status=1; \
+	cp build/signoff/array.sim.model/spec/model/tt/model_parameters.spice build/array/ || status=1; \
+	for resistance in $(ARRAY_RESISTANCES); do \
+		if [ -f build/array/model_parameters.spice ]; then \
+			(cd build/array && ngspice -b -D reference_resistance=$$resistance ../../model/array.spice) > build/array/array_$$resistance.txt 2>&1 || status=1; \
+		else \
+			echo "no model card, so no run" > build/array/array_$$resistance.txt; \
+		fi; \
+		grep -Eq '^worst_crosstalk_db = -?[0-9]' build/array/array_$$resistance.txt || status=1; \
+	done; \
+	worst=$$(for resistance in $(ARRAY_RESISTANCES); do \
+		awk -v ohm=$$resistance '/^worst_crosstalk_db = / { printf "%s ohm %s dB, ", ohm, $$3 }' build/array/array_$$resistance.txt; \
+	done | sed 's/, $$//'); \
+	{ \
+		echo "# Array example"; echo; \
+		echo "Written by make array, which copies what each command below printed."; \
+		echo; echo "## Model card at tt"; echo; \
+		echo "build/array/array.toml includes signoff/mudprobe.toml under the name array."; \
+		echo; echo '```'; \
+		echo "$$ $(SIGNOFF) sim build/array/array.toml model --corner tt"; \
+		cat build/array/model_tt.txt; \
+		echo '```'; \
+		for resistance in $(ARRAY_RESISTANCES); do \
+			echo; echo "## Reference source resistance $$resistance ohm"; echo; echo '```'; \
+			echo "$$ cd build/array && ngspice -b -D reference_resistance=$$resistance ../../model/array.spice"; \
+			cat build/array/array_$$resistance.txt; \
+			echo '```'; \
+		done; \
+		echo; echo "Worst crosstalk into the other channels, from the model: $${worst:-not found}."; \
+	} > runs/array.md; exit $$status
+
+# Distortion, recovery and noise efficiency at the three corners. The noise efficiency
+# factor is computed from the noise bench's input noise and the tran bench's power.
+CHARACTERISATION_BENCHES := thd recovery noise tran
+
+characterisation: build
+	@mkdir -p build/logs; status=0; \
+	for bench in $(CHARACTERISATION_BENCHES); do \
+		$(SIGNOFF) sim sweeps/characterisation.toml $$bench > build/logs/characterisation_$$bench.txt 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m mudprobe.characterise nef build/logs/characterisation_noise.txt build/logs/characterisation_tran.txt > build/logs/characterisation_nef.txt 2>&1 || status=1; \
+	{ \
+		echo "# Characterisation"; echo; \
+		echo "Written by make characterisation, which copies what each command below printed."; \
+		for bench in $(CHARACTERISATION_BENCHES); do \
+			echo; echo "## $$bench"; echo; echo '```'; \
+			echo "$$ $(SIGNOFF) sim sweeps/characterisation.toml $$bench"; \
+			cat build/logs/characterisation_$$bench.txt; \
+			echo '```'; \
+		done; \
+		echo; echo "## Noise efficiency factor"; echo; echo '```'; \
+		echo "$$ $(PYTHON) -m mudprobe.characterise nef build/logs/characterisation_noise.txt build/logs/characterisation_tran.txt"; \
+		cat build/logs/characterisation_nef.txt; \
+		echo '```'; \
+	} > runs/characterisation.md; exit $$status
 
 clean:
 	rm -rf build

@@ -2,6 +2,13 @@
 
 .include bench/fixture.spice
 
+* BLOCKS
+* The op-amp, clamp and divider are included for a configuration that lists the bias alone;
+* where they are listed cells, signoff drops these copies.
+.include circuit/opamp.spice
+.include circuit/clamp.spice
+.include circuit/divider.spice
+
 * The first run ramps the supply from 0 V in 10 us. The second starts with the supply up
 * and the bias in its zero-current state (pb at vdd, nb at vss).
 .param zero_state=0

@@ -65,10 +65,4 @@ xinject pb kick nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xdecouple_pb1 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdecouple_pb2 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* WIRE LOADS
-* pb and nb run to every block of the channel
-cwire_pb pb vss 60f
-cwire_nb nb vss 40f
-cwire_kick kick vss 5f
-
 .ends mudprobe_bias

@@ -26,11 +26,6 @@ def netlist():
         lines.append(f"xr2_{index + 1} {nodes[index]} {nodes[index + 1]} vss {UNIT}")
     lines += [
         "",
-        "* WIRE LOADS",
-        "* the R2 string runs the length of the channel",
-        "cwire_out out vss 30f",
-        "cwire_fb fb vss 20f",
-        "",
         ".ends mudprobe_divider",
     ]
     return "\n".join(lines) + "\n"

@@ -10,9 +10,9 @@ LAYER = {
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "polyres": (66, 13),
+    "polyres": (66, 13), "via4": (71, 44), "met5": (72, 20),
 }
-LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # RULES
 GRID = 0.005
@@ -45,6 +45,30 @@ def snap(value):
 
 def midpoint(box):
     return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+def width(l, gates):
+    """Diffusion length of a row of gates, as the mos primitive draws it."""
+    return 0.12 + (gates + 1) * 0.17 + gates * (l + 0.16)
+
+
+# WIRING
+# Small vias, met2 tracks and met3 buses, as the leaves' arrays use them.
+
+def via1(drawing, x, y):
+    drawing.via(x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2(drawing, x, y):
+    drawing.via(x - 0.185, y - 0.185, x + 0.185, y + 0.185, levels=("via2",))
+
+
+def track(drawing, x1, x2, y):
+    drawing.box("met2", x1, y - 0.16, x2, y + 0.16)
+
+
+def bus(drawing, x, y1, y2):
+    drawing.box("met3", x - 0.25, y1, x + 0.25, y2)
 
 
 class Drawing:
@@ -94,7 +118,8 @@ class Drawing:
         """Vias from met1 up through the levels named, each with its metal pads."""
         metals = {"via": ("met1", "met2", 0.15, 0.32, 0.085),
                   "via2": ("met2", "met3", 0.2, 0.4, 0.085),
-                  "via3": ("met3", "met4", 0.2, 0.4, 0.09)}
+                  "via3": ("met3", "met4", 0.2, 0.4, 0.09),
+                  "via4": ("met4", "met5", 0.8, 1.6, 0.31)}
         for level in levels:
             lower, upper, size, pitch, enclosure = metals[level]
             self.cuts(level, x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure, size, pitch)

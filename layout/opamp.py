@@ -1,5 +1,5 @@
 import devices
-from devices import IMPLANT_ENCLOSURE, Drawing, midpoint
+from devices import IMPLANT_ENCLOSURE, Drawing, bus, midpoint, track, via1, via2, width
 
 # OP-AMP PATTERNS
 # A units drain into first with their gates on inp, B units into mirror with theirs on inn.
@@ -27,28 +27,7 @@ MIRROR_TRACK = {"out": 1.5, "first": 3.5, "mirror": 5.5}
 SOURCE_TRACK = {"out": 1.5, "tail": 3.5, "pb": 5.5}
 
 
-def width(l, gates):
-    """Diffusion length of a row of gates, as the mos primitive draws it."""
-    return 0.12 + (gates + 1) * 0.17 + gates * (l + 0.16)
-
-
 # OP-AMP WIRING
-
-def via1(drawing, x, y):
-    drawing.via(x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-
-def via2(drawing, x, y):
-    drawing.via(x - 0.185, y - 0.185, x + 0.185, y + 0.185, levels=("via2",))
-
-
-def track(drawing, x1, x2, y):
-    drawing.box("met2", x1, y - 0.16, x2, y + 0.16)
-
-
-def bus(drawing, x, y1, y2):
-    drawing.box("met3", x - 0.25, y1, x + 0.25, y2)
-
 
 def to_tap_below(drawing, strip, y):
     """Source strip down to the tap strip under its row."""

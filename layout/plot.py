@@ -1,4 +1,4 @@
-"""Renders each drawn cell of the core from its built GDS into a PNG for the documents."""
+"""Renders each drawn cell and the channel macro from the built GDS into a PNG for the documents."""
 
 import os
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ("mudprobe_opamp", "mudprobe_clamp")
+CELLS = ("mudprobe_opamp", "mudprobe_clamp", "mudprobe_bias", "mudprobe_divider", "mudprobe")
 WIDTH = 900
 HEIGHT = 760
 

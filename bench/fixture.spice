@@ -11,10 +11,8 @@ xdut vdd vss in vref out trim0 trim1 trim2 settle_n mudprobe
 .include surroundings.spice
 
 * BIAS MONITOR
-* A copy of one of the four nb diode units, its drain held at nb, carries a quarter of the
-* R_B current. Benches read the bias from it, because extraction renumbers the bias's resistors.
-emonitor monitor vss xdut.nb vss 1
-xmonitor monitor xdut.nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.include monitor.spice
+xmonitor vdd vss xdut.pb mudprobe_bias_monitor
 
 * OPERATING POINT
 * ngspice takes nodesets as initial voltages in a uic transient, so a deck that powers

@@ -8,7 +8,7 @@ vreference vref_source vss {vdd/2}
 vsignal sig vss dc 0 ac 1
 vsettle settle_source vss {vdd}
 
-.save i(emonitor) v(in) v(vref) v(sample) v(sig) inoise_total onoise_total
+.save @e.xmonitor.ecopy[i] v(in) v(vref) v(sample) v(sig) inoise_total onoise_total
 
 .control
 
@@ -16,7 +16,7 @@ vsettle settle_source vss {vdd}
 * An invalid point moves the check frequency out of the sweep, so the check measure
 * fails and the figure that adds it is void.
 op
-let rb_current = -4*i(emonitor)
+let rb_current = @e.xmonitor.ecopy[i]
 let input_error = abs(v(in) - v(vref))
 let valid = (abs(rb_current - 1e-6) lt 0.5e-6) and (input_error lt 1e-3)
 let reference_hz = 1e3 + 1e12*(1 - valid)

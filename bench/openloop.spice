@@ -19,6 +19,7 @@ xdivider out fb vref vss mudprobe_divider
 
 * BIAS MONITOR
 .include bench/monitor.spice
+xmonitor vdd vss pb mudprobe_bias_monitor
 
 * LOAD
 rsample out sample 1k
@@ -41,7 +42,7 @@ xtail_replica tail_copy pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4
 
 .nodeset v(pb)={vdd-1.08} v(nb)=0.57 v(out)={vdd/2}
 
-.save v(vdd) v(out) v(xopamp.tail) v(xopamp.first) v(xopamp.mirror) i(vopamp) i(emonitor)
+.save v(vdd) v(out) v(xopamp.tail) v(xopamp.first) v(xopamp.mirror) i(vopamp) @e.xmonitor.ecopy[i]
 + @m.xtail_replica.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
@@ -50,7 +51,7 @@ xtail_replica tail_copy pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4
 * The figures below use the check frequency, which lies outside the sweep when the
 * R_B current is off 1 uA by more than half, so their measures fail.
 op
-let rb_current = -4*i(emonitor)
+let rb_current = @e.xmonitor.ecopy[i]
 set check_hz = 1
 if abs(rb_current - 1e-6) gt 0.5e-6
   echo "operating point invalid, R_B current off by more than half"

@@ -9,14 +9,14 @@ vreference vref_source 0 dc {vdd/2} ac 0
 vsignal sig 0 dc 0 ac 1
 vsettle settle_source 0 {vdd}
 
-.save i(emonitor) v(in) v(vref) v(sample)
+.save @e.xmonitor.ecopy[i] v(in) v(vref) v(sample)
 
 .control
 
 * OPERATING POINT CHECK
 * An invalid point moves the measuring frequency out of the sweep, so the measures fail.
 op
-let rb_current = -4*i(emonitor)
+let rb_current = @e.xmonitor.ecopy[i]
 let input_error = abs(v(in) - v(vref))
 let valid = (abs(rb_current - 1e-6) lt 0.5e-6) and (input_error lt 1e-3)
 let reference_hz = 1e3 + 1e12*(1 - valid)

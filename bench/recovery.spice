@@ -12,14 +12,14 @@ vreference vref_source vss {vdd/2}
 vsignal sig vss dc 0 pwl(0 0 1m 0 1.001m {step})
 vsettle settle_source vss dc {vdd} pwl(0 {vdd} 1m {vdd} 1.0001m 0 2m 0 2.0001m {vdd})
 
-.save i(emonitor) v(in) v(vref) v(sample)
+.save @e.xmonitor.ecopy[i] v(in) v(vref) v(sample)
 
 .control
 
 * OPERATING POINT CHECK
 * An invalid point moves the step's time out of the run, so the measures fail.
 op
-let rb_current = -4*i(emonitor)
+let rb_current = @e.xmonitor.ecopy[i]
 let input_error = abs(v(in) - v(vref))
 let valid = (abs(rb_current - 1e-6) lt 0.5e-6) and (input_error lt 1e-3)
 let step_s = 1m + 1*(1 - valid)

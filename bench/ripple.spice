@@ -11,7 +11,7 @@ vreference vref_source vss {vdd/2}
 vsignal sig vss 0
 vsettle settle_source vss {vdd}
 
-.save i(emonitor) v(in) v(vref) v(sample)
+.save @e.xmonitor.ecopy[i] v(in) v(vref) v(sample)
 
 .control
 
@@ -19,7 +19,7 @@ vsettle settle_source vss {vdd}
 * An invalid point moves the check time out of the run, so the check measure fails
 * and the figure that adds it is void.
 op
-let rb_current = -4*i(emonitor)
+let rb_current = @e.xmonitor.ecopy[i]
 let input_error = abs(v(in) - v(vref))
 let valid = (abs(rb_current - 1e-6) lt 0.5e-6) and (input_error lt 1e-3)
 let check_s = 10u + 1e6*(1 - valid)

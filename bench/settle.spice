@@ -11,7 +11,7 @@ vreference vref_source vss dc {vdd/2} pwl(0 {(1-power_up)*vdd/2} 10u {vdd/2})
 vstep sig vss dc 0 pwl(0 0 10m 0 10.1m {-0.2*(1-power_up)} 2.5 {-0.2*(1-power_up)} 2.5001 0)
 vsettle settle_source vss {vdd}
 
-.save i(emonitor) v(in) v(vref) v(sig)
+.save @e.xmonitor.ecopy[i] v(in) v(vref) v(sig)
 
 .control
 
@@ -19,7 +19,7 @@ vsettle settle_source vss {vdd}
 * An invalid point moves the check time out of the run, so the check measure fails
 * and the figures that add it are void.
 op
-let rb_current = -4*i(emonitor)
+let rb_current = @e.xmonitor.ecopy[i]
 let input_error = abs(v(in) - v(vref))
 let valid = (abs(rb_current - 1e-6) lt 0.5e-6) and (input_error lt 1e-3)
 let check_s = 5m + 1e6*(1 - valid)

@@ -19,6 +19,7 @@ xdivider out fb vref vss mudprobe_divider
 
 * BIAS MONITOR
 .include bench/monitor.spice
+xmonitor vdd vss pb mudprobe_bias_monitor
 
 * LOOP BREAK
 * The op-amp's output impedance near the crossover is a few kohm against the divider's
@@ -31,7 +32,7 @@ vinject out amp dc 0 ac 1
 * OPERATING POINT
 .nodeset v(pb)={vdd-1.08} v(nb)=0.57 v(in)={vdd/2} v(out)={vdd/2}
 
-.save v(in) v(vref) v(out) v(amp) v(xopamp.tail) i(emonitor)
+.save v(in) v(vref) v(out) v(amp) v(xopamp.tail) @e.xmonitor.ecopy[i]
 
 .control
 
@@ -39,7 +40,7 @@ vinject out amp dc 0 ac 1
 * The crossover search starts at the check frequency, which lies outside the sweep when
 * the R_B current is off 1 uA by more than half or in is more than 1 mV from vref.
 op
-let rb_current = -4*i(emonitor)
+let rb_current = @e.xmonitor.ecopy[i]
 let in_error = abs(v(in) - v(vref))
 let tail_v = v(xopamp.tail)
 echo "operating point: R_B $&rb_current A, in - vref $&in_error V, tail $&tail_v V"

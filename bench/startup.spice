@@ -24,7 +24,7 @@ vsettle settle_source vss 0
 cstate_pb xdut.pb vss 1f ic={zero_state*vdd}
 cstate_nb xdut.nb vss 1f ic=0
 
-.save i(emonitor) v(xdut.pb) v(xdut.nb)
+.save @e.xmonitor.ecopy[i] v(xdut.pb) v(xdut.nb)
 
 .control
 
@@ -32,7 +32,7 @@ cstate_nb xdut.nb vss 1f ic=0
 * The operating point is the intended solution at this corner; a run whose R_B current,
 * read from the fixture's monitor, is off 1 uA by more than half prints no figure.
 op
-let design_current = -4*i(emonitor)
+let design_current = @e.xmonitor.ecopy[i]
 let threshold = 0.9*design_current
 set threshold_level = $&threshold
 echo "design current $&design_current A"
@@ -46,7 +46,7 @@ alterparam nodeset_scale=0
 reset
 * A run that ends below 90% prints no value.
 tran 0.05u 200u uic
-let rb_current = -4*i(emonitor)
+let rb_current = @e.xmonitor.ecopy[i]
 let ramp_time = 0
 meas tran ramp_time when rb_current=$threshold_level rise=1
 meas tran ramp_final find rb_current at=200u
@@ -59,7 +59,7 @@ end
 alterparam zero_state=1
 reset
 tran 0.05u 200u uic
-let rb_current = -4*i(emonitor)
+let rb_current = @e.xmonitor.ecopy[i]
 let zero_time = 0
 meas tran zero_time when rb_current=$threshold_level rise=1
 meas tran zero_final find rb_current at=200u

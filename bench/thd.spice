@@ -11,7 +11,7 @@ vreference vref_source vss {vdd/2}
 vsignal sig vss dc 0 sin(0 {amplitude} 1k)
 vsettle settle_source vss {vdd}
 
-.save i(emonitor) v(in) v(vref) v(sample) v(sig)
+.save @e.xmonitor.ecopy[i] v(in) v(vref) v(sample) v(sig)
 
 .control
 set filetype=binary
@@ -19,7 +19,7 @@ set filetype=binary
 * OPERATING POINT CHECK
 * An invalid point leaves no raw file, so the post script finds the list short and fails.
 op
-let rb_current = -4*i(emonitor)
+let rb_current = @e.xmonitor.ecopy[i]
 let input_error = abs(v(in) - v(vref))
 echo "rb current $&rb_current A, input error $&input_error V"
 if (abs(rb_current - 1e-6) gt 0.5e-6) or (input_error gt 1e-3)

@@ -105,7 +105,7 @@ The first drawings of both cells gave each diffusion its own select implant. Nei
 Ideal wire loads in a drawn cell
 --------------------------------
 
-LVS refuses ideal capacitors, so the first LVS runs of the op-amp and clamp failed on the estimated wire loads in their schematics. A drawn cell has lost its wire-load block, and its wiring comes from the extraction instead. The bias and divider keep theirs.
+LVS refuses ideal capacitors, so the first LVS runs of the op-amp and clamp failed on the estimated wire loads in their schematics. A drawn cell has lost its wire-load block, and its wiring comes from the extraction instead. The bias and divider lost theirs when they were drawn.
 
 Model's high corner from a single-pole op-amp
 ---------------------------------------------
@@ -131,3 +131,49 @@ Vectors named after currents
 ----------------------------
 
 A vector made from a source current, such as -i(vinput), is written to the raw file as i(input_admittance), so the first block run could not find input_admittance. Each such vector is now set to no type with settype before it is written.
+
+Bias current probe in an extracted bias
+---------------------------------------
+
+Every bench read the bias current as @r.xdut.xbias.xrb1.rbody[i], the body of R_B's first unit. Once the bias is extracted its resistors are renumbered, so that probe names nothing. Each bench now holds a copy of one of the bias's four nb diode units, with its drain held at nb by a voltage-controlled copy, and reads four times its current. On the schematic bias this copy and the R_B current agreed within 0.6% at tt, ss_cold and ff_hot (ac bench, `signoff sim signoff/mudprobe.toml ac --schematic`).
+
+Divider tap ring too close for the implants
+-------------------------------------------
+
+The divider's p-tap ring first stood 0.6 um from the resistor poly, over the kit's 0.48 um. The KLayout deck then found 20 psdm.1 errors (0.275 um against 0.38 um), because the tap's psdm reaches 0.125 um past the tap and the resistor's psdm 0.2 um past its poly. The ring now stands 0.75 um from the poly, which leaves the implants 0.425 um apart (`signoff run signoff/divider.toml`).
+
+Bias start-up row under its tap strip
+-------------------------------------
+
+The first bias drawing put the tap strip over the start-up row 0.4 um above its diffusion, where it overlapped the sense device's gate head. DRC reported licon, mcon and poly-to-tap errors there. The strip now sits a full row gap above the diffusion, as over the other rows.
+
+Bias mirror gate bar short of the pb drain
+------------------------------------------
+
+The mirror's gate bar began at the first gate head, 0.10 um short of the pb drain strip. DRC reported a met1 spacing error and LVS found both mirror gates on a net of their own. The bar now starts over the drain strip.
+
+Decoupling gates too far from an n-tap
+--------------------------------------
+
+The two W = 40 um, L = 20 um decoupling gates first shared one diffusion, whose middle lay more than 15 um from any n-tap, and Magic's full rules flagged LU.3. Each gate now has its own diffusion with an n-tap column between them, and their gate heads join on met3.
+
+Channel straps on met5 too close
+--------------------------------
+
+The out and vref straps cross the upper gap of the channel macro on met5, first 2.8 um apart from centre to centre. Their 1.6 um widths left 1.2 um between them against the 1.6 um of met5.2, and both decks reported it (12 errors in Magic's rules). The vref strap now runs 3.4 um above the out strap.
+
+Distortion runs named after a variable
+--------------------------------------
+
+The distortion deck first wrote each amplitude's run as thd_$peak.raw. ngspice read the whole of peak.raw as the variable's name and stopped with "peak.raw: no such variable". The runs are now written as thd_$peak, without an extension.
+
+Recovery measured from the release
+----------------------------------
+
+The first recovery deck timed the output from the release of settle_n. At tt the output was already within 1 mV of its rest when settle_n rose (0.56 mV after a -200 mV step), so the measure found no crossing and the run was void. The switch does the recovery while settle_n is low, so the figure now runs from the electrode's step to the last time the output is 1 mV from its rest, the release included.
+
+
+Noise analysis with a branch current saved
+------------------------------------------
+
+The bias monitor was first read as i(emonitor), and the noise deck saved it beside inoise_total. With a branch current in its .save line, ngspice stopped the noise analysis with "no data saved for Noise analysis", so the noise row had no value at any corner (noise bench, `signoff sim signoff/mudprobe.toml noise --corner tt`). The benches now save and read the source's current as the device parameter @emonitor[i], and the noise bench gave 3.41 uVrms at tt again.

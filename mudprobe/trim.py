@@ -24,9 +24,9 @@ STOP_HZ = 10e3
 POINTS_PER_DECADE = 50
 
 FIXTURE = Path(__file__).resolve().parent.parent / "bench" / "fixture.spice"
-# The fixture's bias monitor copies one of the four nb diode units.
-RB_MONITOR = "i(emonitor)"
-RB_CURRENT = f"-4*{RB_MONITOR}"
+# The fixture's bias monitor copies the pb diode unit.
+RB_MONITOR = "@e.xmonitor.ecopy[i]"
+RB_CURRENT = RB_MONITOR
 CHECK_MARK = "trim_check"
 
 VDD_PARAM_PATTERN = re.compile(r"^\s*\.param\b.*\bvdd\s*=", re.IGNORECASE | re.MULTILINE)

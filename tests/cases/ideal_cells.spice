@@ -1,12 +1,13 @@
 * ideal stand-ins for the mudprobe cells
 
 * BIAS
-* R_B carries vdd / (0.8 Mohm + rb_body), 1 uA at 1.8 V with rb_body = 1 Mohm. nb is 0.57 V
-* at 1 uA and follows the R_B current, which the benches' monitor reads from it.
+* R_B carries vdd / (0.8 Mohm + rb_body), 1 uA at 1.8 V with rb_body = 1 Mohm, the current
+* that the benches' monitor reads from pb.
 .subckt mudprobe_bias vdd vss pb nb
 rtop vdd pb 800k
 xrb1 pb vss stand_in_resistor
-bnb nb vss v = (v(vdd) - v(pb)) * 570k / 800k
+rnb_top vdd nb 2.16meg
+rnb nb vss 1meg
 .ends mudprobe_bias
 
 .subckt stand_in_resistor r0 r1
@@ -14,10 +15,10 @@ rbody r0 r1 {rb_body}
 .ends stand_in_resistor
 
 * MONITOR UNIT
-* The benches' copy of an nb diode unit, a quarter of the current that nb stands for.
-.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
-bchannel d s i = v(g, s) / (4 * 570k)
-.ends sky130_fd_pr__nfet_01v8
+* The benches' copy of the pb diode unit, which carries the R_B current.
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+bchannel s d i = v(s, g) / 800k
+.ends sky130_fd_pr__pfet_01v8
 
 * CLAMP
 * Conductance (8 + code) / 12 of 1 / 50 Mohm, so f_low is (8 + code) / 12 x 3.183 Hz with 1 nF.

@@ -45,6 +45,7 @@ class Parameters:
     cin: float
     c_vdd: float
     c_vss: float
+    r_settle: float
     beta: float
     r_divider: float
     a0: float
@@ -135,11 +136,33 @@ def clamp_admittance(frequency, admittance):
     return 1 / conductance, capacitance(frequency, admittance)
 
 
+def settle_resistance(frequency, admittance, rp):
+    """On-resistance of the settle switch, from the clamp's admittance with settle_n low and R_p at the same code."""
+    conductance = value_at(frequency, admittance, CLAMP_DC_HZ).real - 1 / rp
+    if not conductance > 0:
+        raise ModelError(
+            f"settle switch adds {conductance:.4g} S to the clamp at {CLAMP_DC_HZ:g} Hz, so settle_n low does not close it"
+        )
+    return 1 / conductance
+
+
 def capacitance(frequency, admittance):
     """Capacitance from the susceptance at the reference frequency."""
     value = value_at(frequency, admittance, REFERENCE_HZ).imag / (2 * math.pi * REFERENCE_HZ)
     if not value >= 0:
         raise ModelError(f"capacitance at {REFERENCE_HZ:g} Hz is {value:.4g} F, not positive")
+    return value
+
+
+def rail_coupling(frequency, current):
+    """Signed capacitance from a rail into in, from the current that a unit rail drives into in at the reference frequency.
+
+    The schematic amplifier returns more current from vss than the rail couples in directly,
+    so the coupling may come out negative, and the model takes it with its sign.
+    """
+    value = value_at(frequency, current, REFERENCE_HZ).imag / (2 * math.pi * REFERENCE_HZ)
+    if not math.isfinite(value):
+        raise ModelError(f"rail coupling at {REFERENCE_HZ:g} Hz is {value}")
     return value
 
 
@@ -322,6 +345,7 @@ vreference vref vss {{vdd/2}}
 * AMPLIFIER WITH ITS LOAD
 xbias vdd vss pb nb mudprobe_bias
 .include "{MONITOR}"
+xmonitor vdd vss pb mudprobe_bias_monitor
 xopamp vdd vss inp inn out pb mudprobe_opamp
 xdivider out fb vref vss mudprobe_divider
 rsample out sample 1k
@@ -361,6 +385,7 @@ vreference vref 0 dc {{vdd/2}} ac 0
 * The input is held at vref by an ideal source, which also measures its current.
 xbias vdd vss pb nb mudprobe_bias
 .include "{MONITOR}"
+xmonitor vdd vss pb mudprobe_bias_monitor
 xopamp vdd vss in fb out pb mudprobe_opamp
 xdivider out fb vref vss mudprobe_divider
 rsample out sample 1k
@@ -399,9 +424,13 @@ write closed_loop_noise.raw inoise_spectrum
 """
 
 
-def clamp_deck(settings, code):
+def clamp_deck(settings, code, settle_low=False):
+    """The clamp at one code with settle_n high, or low to measure the settle switch as well."""
     bit0, bit1, bit2 = (code >> bit & 1 for bit in range(3))
-    return trim.deck_head(f"mudprobe model block clamp code {code}", settings) + f"""
+    title = f"mudprobe model block clamp code {code}" + (" settle_n low" if settle_low else "")
+    settle_level = 0 if settle_low else 1
+    raw_name = "clamp_settle_input" if settle_low else "clamp_input"
+    return trim.deck_head(title, settings) + f"""
 * SUPPLY AND REFERENCE
 vground vss 0 0
 vsupply vdd vss {{vdd}}
@@ -411,6 +440,7 @@ vreference vref vss {{vdd/2}}
 * The input is held at vref by an ideal source, which also measures its current.
 xbias vdd vss pb nb mudprobe_bias
 .include "{MONITOR}"
+xmonitor vdd vss pb mudprobe_bias_monitor
 xclamp vss in vref nb trim0 trim1 trim2 settle_n mudprobe_clamp
 vinput in vref dc 0 ac 1
 
@@ -418,7 +448,7 @@ vinput in vref dc 0 ac 1
 vtrim0 trim0 vss {{{bit0}*vdd}}
 vtrim1 trim1 vss {{{bit1}*vdd}}
 vtrim2 trim2 vss {{{bit2}*vdd}}
-vsettle settle_n vss {{vdd}}
+vsettle settle_n vss {{{settle_level}*vdd}}
 
 .nodeset v(pb)={{vdd-1.08}} v(nb)=0.57
 
@@ -430,7 +460,7 @@ echo "{CHECK_MARK} rb_current $&rb_current"
 ac dec 20 0.01 10k
 let input_admittance = -i(vinput)
 settype notype input_admittance
-write clamp_input.raw input_admittance
+write {raw_name}.raw input_admittance
 .endc
 
 .end
@@ -455,7 +485,7 @@ echo "{CHECK_MARK} rb_current $&rb_current"
         title = f"mudprobe model bench model code {code}"
         channel = f"""* CHANNEL AS THE MODEL
 .include "{SURROUNDINGS}"
-nchannel vdd vss in vref out channel_model
+nchannel vdd vss in vref out settle_n channel_model vos={parameters.vos:.8g}
 {parameters.card()}
 """
         preamble = f"pre_osdi {OSDI}\n"
@@ -542,13 +572,20 @@ def block_parameters(settings, code, notes=None):
     for rail in ("vdd", "vss"):
         plot = closed.plot(f"closed_loop_{rail}")
         rails[rail] = supply_gain(plot["frequency"].real, plot["v(out)"])
-        coupling[rail] = capacitance(plot["frequency"].real, plot["coupled"])
+        coupling[rail] = rail_coupling(plot["frequency"].real, plot["coupled"])
 
     # CLAMP AT THE TRIMMED CODE
     clamped = run(settings, f"block_clamp_code{code}", clamp_deck(settings, code), ["clamp_input"])
     check_bias(clamped, "clamp")
     plot = clamped.plot("clamp_input")
     rp, clamp_capacitance = clamp_admittance(plot["frequency"].real, plot["input_admittance"])
+
+    # SETTLE SWITCH AT THE TRIMMED CODE
+    name = f"block_clamp_code{code}_settle"
+    settled = run(settings, name, clamp_deck(settings, code, settle_low=True), ["clamp_settle_input"])
+    check_bias(settled, "clamp with settle_n low")
+    plot = settled.plot("clamp_settle_input")
+    r_settle = settle_resistance(plot["frequency"].real, plot["input_admittance"], rp)
 
     # The rails' share of the amplifier's input capacitance goes to the rails, not to vref.
     to_vref = amplifier_capacitance - coupling["vdd"] - coupling["vss"]
@@ -561,6 +598,7 @@ def block_parameters(settings, code, notes=None):
         cin=to_vref + clamp_capacitance,
         c_vdd=coupling["vdd"],
         c_vss=coupling["vss"],
+        r_settle=r_settle,
         beta=beta,
         r_divider=1 / conductance,
         a0=a0,
@@ -634,6 +672,7 @@ def figure_lines(model, transistors, parameters, code, notes, trimmed):
         f"cin_pf = {parameters.cin * 1e12:.6g}",
         f"c_vdd_ff = {parameters.c_vdd * 1e15:.6g}",
         f"c_vss_ff = {parameters.c_vss * 1e15:.6g}",
+        f"r_settle_kohm = {parameters.r_settle * 1e-3:.6g}",
         f"beta = {parameters.beta:.6g}",
         f"r_divider_kohm = {parameters.r_divider * 1e-3:.6g}",
         f"a0_db = {20 * math.log10(parameters.a0):.6g}",

@@ -1,4 +1,5 @@
 import dataclasses
+import importlib.util
 import math
 import re
 
@@ -11,12 +12,13 @@ from mudprobe import model, trim
 # The locked row model_gain holds gain_error_db to 0.3 dB.
 MODEL_GAIN_LIMIT_DB = 0.3
 
-# The stand-in cells give R_p = 12 / (8 + code) x 50 Mohm, a divider of 5 kohm under 495 kohm,
-# and an op-amp of DC gain 1e4 with one pole at 100 Hz.
+# The stand-in cells give R_p = 12 / (8 + code) x 50 Mohm, a settle switch of 5 kohm, a divider
+# of 5 kohm under 495 kohm, and an op-amp of DC gain 1e4 with one pole at 100 Hz.
 IDEAL_BETA = 5e3 / 500e3
 IDEAL_A0 = 1e4
 IDEAL_GBW_HZ = 1e6
 IDEAL_DIVIDER_OHM = 500e3
+IDEAL_SETTLE_OHM = 5e3
 IDEAL_WHITE_V2HZ = 4 * 1.380649e-23 * 300.15 * (5e3 * 495e3 / 500e3)
 
 
@@ -115,6 +117,28 @@ def test_clamp_with_negative_conductance_fails():
 
     with pytest.raises(model.ModelError, match="not positive"):
         model.clamp_admittance(frequency, -1 / 50e6 + 0 * frequency)
+
+
+def test_settle_resistance_is_the_clamp_with_settle_n_low_less_r_p():
+    frequency = frequencies(0.01, 10e3, 20)
+    admittance = 1 / 50e6 + 1 / 5e3 + 2j * math.pi * frequency * 0.3e-12
+
+    assert model.settle_resistance(frequency, admittance, 50e6) == pytest.approx(5e3, rel=1e-9)
+
+
+def test_settle_switch_that_stays_open_fails():
+    frequency = frequencies(0.01, 10e3, 20)
+    admittance = 1 / 50e6 + 0 * frequency
+
+    with pytest.raises(model.ModelError, match="does not close it"):
+        model.settle_resistance(frequency, admittance, 50e6)
+
+
+def test_rail_coupling_keeps_its_sign():
+    frequency = np.array([900.0, 1000.0, 1100.0])
+
+    assert model.rail_coupling(frequency, 2j * math.pi * frequency * 50e-15) == pytest.approx(50e-15)
+    assert model.rail_coupling(frequency, -2j * math.pi * frequency * 18e-15) == pytest.approx(-18e-15)
 
 
 def test_capacitance_with_the_sign_swapped_fails():
@@ -253,7 +277,7 @@ def test_card_names_every_parameter_of_the_module():
 # WHOLE COMMAND ON STAND-IN CELLS
 
 def environment(folder, header="header_plain.spice"):
-    return signoff_environment(folder, header, "ideal_cells_pole.spice")
+    return signoff_environment(folder, header, "ideal_cells_settle.spice")
 
 
 def run_command(folder, **settings):
@@ -274,6 +298,7 @@ def test_command_extracts_the_stand_in_blocks(ideal_run):
 
     assert found["code"] == 4
     assert found["rp_mohm"] == pytest.approx(50, rel=1e-3)
+    assert found["r_settle_kohm"] == pytest.approx(IDEAL_SETTLE_OHM * 1e-3, rel=1e-4)
     assert found["beta"] == pytest.approx(IDEAL_BETA, rel=1e-4)
     assert found["r_divider_kohm"] == pytest.approx(IDEAL_DIVIDER_OHM * 1e-3, rel=1e-4)
     assert found["a0_db"] == pytest.approx(80, abs=0.01)
@@ -304,6 +329,7 @@ def test_command_writes_the_parameters(ideal_run):
     assert card.startswith(".model channel_model mudprobe ")
     assert float(values["rp"]) == pytest.approx(50e6, rel=1e-3)
     assert float(values["beta"]) == pytest.approx(IDEAL_BETA, rel=1e-4)
+    assert float(values["r_settle"]) == pytest.approx(IDEAL_SETTLE_OHM, rel=1e-4)
 
 
 @pytest.mark.parametrize("offset_db", [0.5, -0.5])
@@ -363,3 +389,13 @@ def test_trim_corner_that_the_channel_does_not_show_fails(tmp_path, monkeypatch,
 
     assert model.main(environment(tmp_path)) == 1
     assert "differs from the trim search" in capsys.readouterr().err
+
+
+# ARRAY EXAMPLE
+
+def test_array_deck_is_what_its_generator_writes():
+    specification = importlib.util.spec_from_file_location("array_generator", ROOT / "model" / "array.py")
+    generator = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(generator)
+
+    assert (ROOT / "model" / "array.spice").read_text() == generator.deck_text()

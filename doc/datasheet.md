@@ -264,19 +264,64 @@ The model's high corner lies 0.2% to 1.1% below the transistors'.
 
 ### Use in ngspice
 
-Load the compiled model before the netlist, give the instance a name that starts with N, and take the card of the wanted corner from the model bench's run folder.
+Load the compiled model before the netlist, give each instance a name that starts with N, and take the card of the wanted corner from the model bench's run folder. model_parameters.spice holds one `.model channel_model mudprobe ...` line. An instance has the ports vdd, vss, in, vref, out and settle_n, in that order.
+
+- vos is an instance parameter. The card holds the corner's systematic offset, and each instance may set its own, for example a draw from the offset sigma above.
+- settle_n ties `in` to vref through r_settle, the settle switch's on-resistance from a block run of the clamp with settle_n low, and opens when it is high. It switches smoothly around half the supply.
+- The output stays between the rails, 50 mV inside each once the supply is up, and bends into that limit over about 20 mV. By the model's equations the limit changes the gain by under 0.0001 dB within 0.5 V of vref.
+
+The system bench applies the power-up rule to the model as to the chip. It holds settle_n low while the reference rises and releases it 1 ms or more after vref is within 1 mV of its final value. A bench that releases it earlier sees the output at a rail, as the transistors would show.
 
 ```
-* one mudprobe channel as its model
+* two mudprobe channels as their model, powered up by the datasheet's rule
 .include model_parameters.spice
-nchannel vdd vss in vref out channel_model
-celectrode electrode in 1n
-rsample out sample 1k
-csample sample vss 2p
+.param vdd=1.8
+
+* SUPPLY AND REFERENCE
+* The reference rises with 36 ms and is within 1 mV of vdd/2 at 245 ms.
+vground vss 0 0
+vsupply vdd vss dc {vdd} pwl(0 0 10u {vdd})
+vreference vref_source vss dc {vdd/2} exp(0 {vdd/2} 0 36m 1e3 36m)
+rreference vref_source vref 10
+
+* SETTLE_N
+* Low from power-up, released at 250 ms, 5 ms after the reference settles.
+vsettle settle_source vss dc {vdd} pwl(0 0 250m 0 250.001m {vdd})
+rsettle settle_source settle_n 1k
+
+* CHANNELS
+* Each instance sets its own offset.
+vsignal1 sig1 vss dc 0 sin(0 25u 1k 255m)
+velectrode1 electrode1 sig1 -0.2
+celectrode1 electrode1 in1 1n
+nchannel1 vdd vss in1 vref out1 settle_n channel_model vos=0.21m
+rsample1 out1 sample1 1k
+csample1 sample1 vss 2p
+
+velectrode2 electrode2 vss 0.2
+celectrode2 electrode2 in2 1n
+nchannel2 vdd vss in2 vref out2 settle_n channel_model vos=-0.35m
+rsample2 out2 sample2 1k
+csample2 sample2 vss 2p
 
 .control
 pre_osdi build/model/mudprobe.osdi
+tran 20u 270m uic
 .endc
 ```
 
-model_parameters.spice holds one `.model channel_model mudprobe ...` line. The system bench keeps the electrode, the sampling load and the reference's source resistance outside the model, as the transistors' fixture does. A channel's random offset can be drawn from the sigma above and set as vos.
+The system bench keeps the electrode, the sampling load and the reference's source resistance outside the model, as the transistors' fixture does.
+
+### Crosstalk through the shared reference
+
+Channels that share one column reference cross into each other through its source resistance, because each divider's lower leg R1 returns its signal current to vref. model/array.spice is the example. It places 16 model channels on one reference behind a source resistance, each with its own electrode (1 nF, DC from -200 to +200 mV across the channels), sampling load and an offset drawn from the sigma above at a fixed seed. model/array.py wrote the deck. settle_n is held low through the reference's rise and released at 250 ms, and channel 0 gets a 50 uVpp 1 kHz sine from 255 ms. The deck runs the power-up twice, without and with the sine, and compares the outputs over 10 ms from 260 ms, so that their common drift after release drops out.
+
+`make array` runs it for three source resistances on the card of its own model bench run at tt, with the cells as signoff/mudprobe.toml configures them, and records what both printed in runs/array.md. The figures below come from that run and are the model's.
+
+| Reference source resistance | Gain of channel 0 at 1 kHz | Worst crosstalk into the other 15 |
+|---|---|---|
+| 1 ohm | 39.916 dB | -73.97 dB |
+| 10 ohm | 39.901 dB | -54.20 dB |
+| 100 ohm | 39.785 dB | -36.25 dB |
+
+The crosstalk is the same into every channel and follows the source resistance over R1, about 4.9 kohm. It lies 0.4 dB under that ratio at 10 ohm, mostly because the other channels' outputs return part of the disturbance to vref. Each tenfold lower source resistance gains about 20 dB. The reference's resistance also costs the driven channel gain, 0.13 dB at 100 ohm against 1 ohm, less than a lone channel would lose for the same reason.

@@ -277,7 +277,7 @@ def test_card_names_every_parameter_of_the_module():
 # WHOLE COMMAND ON STAND-IN CELLS
 
 def environment(folder, header="header_plain.spice"):
-    return signoff_environment(folder, header, "ideal_cells_settle.spice")
+    return signoff_environment(folder, header, "ideal_cells_pole.spice")
 
 
 def run_command(folder, **settings):

@@ -1,4 +1,4 @@
-* ideal stand-ins for the mudprobe cells, with a single-pole op-amp
+* ideal stand-ins for the mudprobe cells, with a single-pole op-amp and a settle switch
 
 * BIAS
 * R_B carries vdd / (0.8 Mohm + rb_body), 1 uA at 1.8 V with rb_body = 1 Mohm, the current
@@ -22,9 +22,11 @@ bchannel s d i = v(s, g) / 800k
 
 * CLAMP
 * Conductance (8 + code) / 12 of 1 / 50 Mohm, so f_low is (8 + code) / 12 x 3.183 Hz with 1 nF.
+* The settle switch is 5 kohm with settle_n at vss and open with settle_n at vdd.
 .subckt mudprobe_clamp vss inp vref nb trim0 trim1 trim2 settle_n
 bclamp inp vref i = v(inp, vref) * (8 + (v(trim0) + 2*v(trim1) + 4*v(trim2)) / {vdd}) / (12 * 50e6)
 ileak vref inp dc {clamp_leak}
+bsettle inp vref i = v(inp, vref) * (1 - v(settle_n, vss) / {vdd}) / 5k
 rleg_top vref vg 1meg
 rleg_bottom vg vss 1meg
 .ends mudprobe_clamp

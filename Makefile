@@ -75,6 +75,9 @@ plots: build
 # and fails once the record is written if any command failed.
 CROSSING_BENCHES := openloop trim stability startup ac noise psrr tran
 
+# One fenced block of a record, the command as typed and then what it printed.
+fenced = echo; echo '```'; echo "$$ $(1)"; cat $(2); echo '```'
+
 crossings: build
 	@status=0; { \
 		echo "# Crossing corners"; echo; \
@@ -95,10 +98,7 @@ gain-mismatch: build
 	{ \
 		echo "# Gain over mismatch"; echo; \
 		echo "Written by make gain-mismatch, which copies what the command below printed."; \
-		echo; echo '```'; \
-		echo "$$ $(SIGNOFF) sim sweeps/gain_mismatch.toml ac --corner tt --samples 300"; \
-		cat build/logs/gain_mismatch.txt; \
-		echo '```'; echo; \
+		$(call fenced,$(SIGNOFF) sim sweeps/gain_mismatch.toml ac --corner tt --samples 300,build/logs/gain_mismatch.txt); echo; \
 		echo "Three sigma of gain_db, from the gain_sigma row: $${three_sigma:-not found} dB (the project's budget is 0.45 dB)."; \
 	} > runs/gain_mismatch.md; \
 	[ -n "$$three_sigma" ] || status=1; exit $$status
@@ -121,10 +121,7 @@ trim-mismatch: build
 		echo "# Trim under mismatch"; echo; \
 		echo "Written by make trim-mismatch, which copies what the commands below printed."; \
 		for corner in $(TRIM_CORNERS); do \
-			echo; echo '```'; \
-			echo "$$ $(SIGNOFF) sim sweeps/trim_mismatch.toml trim --corner $$corner --samples 30"; \
-			cat build/logs/trim_mismatch_$$corner.txt; \
-			echo '```'; \
+			$(call fenced,$(SIGNOFF) sim sweeps/trim_mismatch.toml trim --corner $$corner --samples 30,build/logs/trim_mismatch_$$corner.txt); \
 		done; \
 		echo; echo "Farthest trimmed corner from 3.2 Hz over both ranges: $${farthest:-not found} %."; \
 	} > runs/trim_mismatch.md; \
@@ -159,15 +156,10 @@ array: build
 		echo "Written by make array, which copies what each command below printed."; \
 		echo; echo "## Model card at tt"; echo; \
 		echo "build/array/array.toml includes signoff/mudprobe.toml under the name array."; \
-		echo; echo '```'; \
-		echo "$$ $(SIGNOFF) sim build/array/array.toml model --corner tt"; \
-		cat build/array/model_tt.txt; \
-		echo '```'; \
+		$(call fenced,$(SIGNOFF) sim build/array/array.toml model --corner tt,build/array/model_tt.txt); \
 		for resistance in $(ARRAY_RESISTANCES); do \
-			echo; echo "## Reference source resistance $$resistance ohm"; echo; echo '```'; \
-			echo "$$ cd build/array && ngspice -b -D reference_resistance=$$resistance ../../model/array.spice"; \
-			cat build/array/array_$$resistance.txt; \
-			echo '```'; \
+			echo; echo "## Reference source resistance $$resistance ohm"; \
+			$(call fenced,cd build/array && ngspice -b -D reference_resistance=$$resistance ../../model/array.spice,build/array/array_$$resistance.txt); \
 		done; \
 		echo; echo "Worst crosstalk into the other channels, from the model: $${worst:-not found}."; \
 	} > runs/array.md; exit $$status
@@ -186,15 +178,11 @@ characterisation: build
 		echo "# Characterisation"; echo; \
 		echo "Written by make characterisation, which copies what each command below printed."; \
 		for bench in $(CHARACTERISATION_BENCHES); do \
-			echo; echo "## $$bench"; echo; echo '```'; \
-			echo "$$ $(SIGNOFF) sim sweeps/characterisation.toml $$bench"; \
-			cat build/logs/characterisation_$$bench.txt; \
-			echo '```'; \
+			echo; echo "## $$bench"; \
+			$(call fenced,$(SIGNOFF) sim sweeps/characterisation.toml $$bench,build/logs/characterisation_$$bench.txt); \
 		done; \
-		echo; echo "## Noise efficiency factor"; echo; echo '```'; \
-		echo "$$ $(PYTHON) -m mudprobe.characterise nef build/logs/characterisation_noise.txt build/logs/characterisation_tran.txt"; \
-		cat build/logs/characterisation_nef.txt; \
-		echo '```'; \
+		echo; echo "## Noise efficiency factor"; \
+		$(call fenced,$(PYTHON) -m mudprobe.characterise nef build/logs/characterisation_noise.txt build/logs/characterisation_tran.txt,build/logs/characterisation_nef.txt); \
 	} > runs/characterisation.md; exit $$status
 
 clean:

@@ -103,6 +103,58 @@ Cases of the second reading
      - The model bench runs model/mudprobe.va and the transistors in the same electrode fixture. In `signoff run signoff/mudprobe.toml` (extracted op-amp and clamp) their low corners agree within 0.01% and their gains within 0.001 dB at every corner.
      - delivered
 
+Review of the landed channel
+----------------------------
+
+A review of the landed channel measured it at tt, ss_cold and ff_hot and found the cases below. Each is repaired in the project, and its row names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 13
+     - The model had no settle_n pin and no output limit. A system bench that released the electrode by the datasheet's power-up rule saw the model's output at -0.4 to -0.6 V in the recording window and at -25 V after 100 ms, while its gain still read 39.90 dB.
+     - serious
+     - The model has a settle_n port that ties `in` to vref through r_settle, the settle switch's on-resistance from a block run of the clamp with settle_n low, a smooth output limit inside the rails built from softplus terms, and vos as an instance parameter, so one card serves every channel.
+     - The model bench at every corner keeps model_gain (whole run) and prints r_settle_kohm. tests/test_model.py checks the settle resistance and the rail coupling. `make array` powers 16 model channels up by the rule and records their gain and crosstalk (runs/array.md).
+     - delivered
+   * - 14
+     - Channels sharing one column reference cross into each other through its source resistance, about R_ref over R1 (-54 dB at 10 ohm), and the datasheet gave no figure for it.
+     - moderate
+     - model/array.spice, written by model/array.py, places 16 model channels on one reference, and the datasheet gives the crosstalk against the reference's source resistance.
+     - `make array` at 1, 10 and 100 ohm, outside CI (runs/array.md).
+     - delivered
+   * - 15
+     - The datasheet said that the trimmed corner lies within 5% of 3.2 Hz. Under mismatch at ss_cold and ff_hot it strays further.
+     - moderate
+     - The datasheet gives the trimmed corner over 30 mismatch samples at each extreme corner.
+     - `make trim-mismatch`, outside CI (runs/trim_mismatch.md), 2.97 to 3.45 Hz, at most 7.9% from 3.2 Hz.
+     - delivered
+   * - 16
+     - The datasheet lacked distortion, the largest clean input, recovery with a settle pulse and the noise efficiency factor.
+     - minor
+     - bench/thd.spice fits the harmonics after removing the output's mean and drift, bench/recovery.spice pulses settle_n low for 1 ms after a 200 mV step, and mudprobe/characterise.py computes the noise efficiency factor from the noise and tran benches. tests/test_characterise.py tests the fit and the factor.
+     - `make characterisation`, outside CI (runs/characterisation.md).
+     - delivered
+   * - 17
+     - The README called the budgets the plan's, though they are the project's own.
+     - minor
+     - The README and the Makefile's records call them the project's budget.
+     - Read in the README.
+     - delivered
+   * - 18
+     - .ci/run installed its packages with the machine's python3. Where that is a distribution's own Python, pip refuses an externally managed environment, so CI stopped before its first check.
+     - serious
+     - .ci/run makes a virtual environment under build/, installs its pinned packages there and puts it first on PATH for make and signoff's command benches.
+     - .ci/run on a fresh clone with an empty HOME.
+     - delivered
+
 Changes from the plan
 ---------------------
 

@@ -48,71 +48,95 @@ settle_n must stay low until vref is within 1 mV of its final value, and for at 
 | mudprobe_clamp | circuit/clamp.spice | Mp as 16 lvt units in series, replica of 17 in parallel, nb legs switched by the trim pins, lvt settle switch | under 0.3 uA |
 | mudprobe_divider | circuit/divider.spice | 100 res_high_po units of W = 1.41 um and L = 20 um, written by circuit/divider.py | none at rest |
 
-circuit/mudprobe.spice is the channel top, which only connects the four cells. The currents above are those the sizes set. The measured total is 37.3 uW at tt in the tran bench (table below). Every MOS has junction areas. The op-amp and clamp are drawn, so their wiring comes from extraction, while the bias and divider carry estimated wire loads on their long nets as labelled capacitors.
+circuit/mudprobe.spice is the channel top, which only connects the four cells. The currents above are those the sizes set. The measured total is 37.3 uW at tt in the tran bench (table below). Every MOS has junction areas. All four cells are drawn, so their wiring comes from extraction and no schematic carries estimated wire loads.
 
 The op-amp is stable at closed-loop gains of 21.5 dB (12) and more. It runs at 40 dB in the channel and must not be used as a follower.
 
 ## Layout
 
-The core is the op-amp and the clamp, drawn by layout/core.py with klayout.db into build/gds/ (`make build`). The GDS is built, never committed. Each cell has its own configuration of kind analog, which runs the kit's KLayout deck, Magic's full rules, LVS, extraction and one row on the extracted cell.
+Each cell is drawn by its own short klayout.db script in layout/ (opamp.py, clamp.py, bias.py and divider.py) over layout/devices.py, the device primitives that they share, into build/gds/ (`make build`). layout/channel.py places the four drawn cells as instances in the channel macro mudprobe and joins them with straps drawn in the script, and layout/lef.tcl has Magic write the macro's abstract to build/lef/mudprobe.lef. GDS and LEF are built, never committed. Each cell and the macro has its own configuration of kind analog, which runs the kit's KLayout deck, Magic's full rules, LVS, extraction and one row on the extracted layout.
 
 | Cell | Area | Matching | Own row, extracted | Configuration |
 |---|---|---|---|---|
 | mudprobe_opamp | 23918 um2 (167.6 x 142.7 um) | input pair as four rows of eight units in ABBAABBA over BAABBAAB, a dummy row above and below and a dummy gate at each row end, in one n-well on tail with a tap strip between rows; diode and load legs on one centroid in the middle column of the NMOS array, with the driver legs beside them and dummy units at the row ends; the 38 x 38 um MIM over the NMOS array | open_loop_gain, 82.45 dB at ss_cold (80 dB min) | signoff/opamp.toml |
 | mudprobe_clamp | 6383 um2 (85.4 x 74.8 um) | Mp and replica units as a checkerboard of one centroid in a 7 x 9 array with a ring of dummies, all in one n-well on vref with a tap strip under every row; the nb legs in one row inside a p+ guard ring | clamp_f_low, 2.75 to 3.79 Hz at code 4 (1 to 10 Hz) | signoff/clamp.toml |
+| mudprobe_bias | 4756 um2 (67.6 x 70.4 um) | the 16 degenerated and 4 diode units as four rows of a degenerated pair, a diode unit and a second pair between dummies, the diode units in the middle column so both sets share the array's centre; the pb and nb mirror units side by side on one diffusion in their n-well; R_B as ten res_high_po units in a row with a dummy at each end in a p-tap ring; the start-up devices and the two decoupling gates, each on its own diffusion beside an n-tap column | bias_startup, 24.1 us at ss_cold (100 us max) | signoff/bias.toml |
+| mudprobe_divider | 7922 um2 (99.6 x 79.6 um) | the 100 units in three rows of 35 with R1 at the array's centre, a dummy at each end of every row and the spare places as dummies, R2 joined head to head through the array and over R1, all bodies on a p-tap ring tied to vss | divider_gain, 39.98 dB at every corner (39.95 to 40.05 dB) | signoff/divider.toml |
+| mudprobe, the channel macro | 55600 um2 (177.6 x 313.0 um) | the op-amp at the bottom, the clamp and bias above it, the divider turned upside down on top; vss and vdd on 2.5 um met4 straps up the left and right edges, signal straps on met2 to met5 | channel_gain, 39.89 dB at ss_cold (39.3 to 40.7 dB) | signoff/channel.toml |
 
-The areas are the figures area_um2 of `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml`. Together they come to 0.0303 mm2, 1% over the project's budget of 0.03 mm2 for the core. The bias and divider are not drawn. doc/datasheet.md estimates their area from their device area. doc/layout_mudprobe_opamp.png and doc/layout_mudprobe_clamp.png are drawn from the GDS that `make build` writes, by layout/plot.py (`make plots`).
+The areas are the figures area_um2 of `signoff run` on each configuration. The op-amp and clamp together come to 0.0303 mm2, 1% over the project's budget of 0.03 mm2 for the core. The macro's 0.0556 mm2 is 29% more than its four cells, for the supply straps, the gaps that carry the signal straps and a top row that holds the divider alone. The earlier estimate of 0.040 to 0.045 mm2 for the channel counted the cells alone.
+
+The macro's configuration lists the macro as its one cell, with the four cells' schematics, so signoff extracts it flat, runs both decks over the whole channel and matches it against the channel's schematic. Its LEF passes signoff's lef check. The macro's pins are labelled on metal at its edges.
+
+| Pin | Layer | Edge | Centre from the bottom |
+|---|---|---|---|
+| vss | met4 | left, 2.5 um strap | whole height |
+| vdd | met4 | right, 2.5 um strap | whole height |
+| in | met3 | left | 146.2 um |
+| trim0, trim1, trim2 | met2 | left | 146.8, 146.0 and 145.2 um |
+| settle_n | met2 | left | 169.5 um |
+| vref | met3 | left | 184.3 um |
+| out | met3 | right | 146.2 um |
+
+doc/layout_mudprobe.png shows the macro, and doc/layout_mudprobe_opamp.png, layout_mudprobe_clamp.png, layout_mudprobe_bias.png and layout_mudprobe_divider.png the cells. layout/plot.py draws them from the GDS that `make build` writes (`make plots`).
 
 ## Results
 
-Figures from the last whole run, `signoff run signoff/mudprobe.toml`, with the op-amp and clamp extracted (capacitance only) and the bias and divider as schematics with estimated wire loads. signoff labels the rows of such a run "met on the schematic" and names the bias and divider as the schematics it used. Each row is judged at tt, ss_cold and ff_hot unless the corner column names one, and the value is the worst of them.
+Figures from the last whole run, `signoff run signoff/mudprobe.toml`, with all four cells extracted from their layouts (capacitance only). signoff names no cell as simulated from its schematic. Each row is judged at tt, ss_cold and ff_hot unless the corner column names one, and the value is the worst of them.
 
 | Row | Figure | Limit | Worst | Corner of the worst | Netlist | Bench alone |
 |---|---|---|---|---|---|---|
-| function_typical | tran.gain_db | 39.3 to 40.7 dB | 39.90 dB | tt, vdc -0.2 and +0.2 V alike | extracted core | `signoff sim signoff/mudprobe.toml tran --corner tt` |
-| function | tran.gain_db | 39.3 to 40.7 dB | 39.89 dB | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml tran` |
-| gain_1k | ac.gain_db | 39.3 to 40.7 dB | 39.89 dB | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml ac` |
-| f_low | trim.f_low_hz | 1 to 10 Hz | 3.12 Hz (code 5) | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml trim` |
-| f_low_untrimmed | trim.f_low_untrimmed_hz | printed only | 2.75 to 3.79 Hz | ss_cold, ff_hot | extracted core | `signoff sim signoff/mudprobe.toml trim` |
-| f_high | ac.f_high_hz | 7500 Hz min | 13220 Hz | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml ac` |
-| noise | noise.in_uvrms | 6 uVrms max | 3.56 uVrms | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml noise` |
-| psrr_vdd | psrr.vdd_db | 50 dB min | 82.1 dB | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml psrr` |
-| psrr_vss | psrr.vss_db | 50 dB min | 63.7 dB | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml psrr` |
-| offset_sigma | offset.vos_mv | 1.5 mV max | 0.250 mV | tt, 30 samples | extracted core | `signoff sim signoff/mudprobe.toml offset --corner tt` |
-| power | tran.power_uw | 60 uW max | 37.3 uW | tt | extracted core | `signoff sim signoff/mudprobe.toml tran --corner tt` |
-| supply_ripple | ripple.out_mvpp | 4 mVpp max (stretch) | 2.97 mVpp | tt | extracted core | `signoff sim signoff/mudprobe.toml ripple --corner tt` |
-| stability | stability.phase_margin_deg | 60 deg min | 93.9 deg | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml stability` |
-| startup | startup.time_us | 100 us max | 22.9 us | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml startup` |
-| clamp_recovery | settle.recovery_ms | printed only | 1525 ms (after power-up) | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml settle` |
-| model_gain | model.gain_error_db | 0.3 dB max | 0.0007 dB | ss_cold | Verilog-A model against the extracted core | `signoff sim signoff/mudprobe.toml model` |
-| tail_headroom (own) | tran.headroom_v | 0.15 V min | 0.194 V | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml tran` |
-| settled_after_release (own) | tran.input_error_mv | 1 mV max | 0.264 mV | ff_hot | extracted core | `signoff sim signoff/mudprobe.toml tran` |
-| open_loop_gain (own) | openloop.a0_db | 80 dB min | 82.5 dB | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml openloop` |
-| trim_legs (own) | trim.leg_vds_v | 0.1 V min | 0.308 V | ss_cold | extracted core | `signoff sim signoff/mudprobe.toml trim` |
+| function_typical | tran.gain_db | 39.3 to 40.7 dB | 39.90 dB | tt, vdc -0.2 and +0.2 V alike | extracted | `signoff sim signoff/mudprobe.toml tran --corner tt` |
+| function | tran.gain_db | 39.3 to 40.7 dB | 39.89 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml tran` |
+| gain_1k | ac.gain_db | 39.3 to 40.7 dB | 39.89 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml ac` |
+| f_low | trim.f_low_hz | 1 to 10 Hz | 3.12 Hz (code 5) | ss_cold | extracted | `signoff sim signoff/mudprobe.toml trim` |
+| f_low_untrimmed | trim.f_low_untrimmed_hz | printed only | 2.75 to 3.79 Hz | ss_cold, ff_hot | extracted | `signoff sim signoff/mudprobe.toml trim` |
+| f_high | ac.f_high_hz | 7500 Hz min | 13231 Hz | ss_cold | extracted | `signoff sim signoff/mudprobe.toml ac` |
+| noise | noise.in_uvrms | 6 uVrms max | 3.56 uVrms | ss_cold | extracted | `signoff sim signoff/mudprobe.toml noise` |
+| psrr_vdd | psrr.vdd_db | 50 dB min | 82.1 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml psrr` |
+| psrr_vss | psrr.vss_db | 50 dB min | 63.7 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml psrr` |
+| offset_sigma | offset.vos_mv | 1.5 mV max | 0.298 mV | tt, 30 samples | extracted | `signoff sim signoff/mudprobe.toml offset --corner tt` |
+| power | tran.power_uw | 60 uW max | 37.3 uW | tt | extracted | `signoff sim signoff/mudprobe.toml tran --corner tt` |
+| supply_ripple | ripple.out_mvpp | 4 mVpp max (stretch) | 2.43 mVpp | tt | extracted | `signoff sim signoff/mudprobe.toml ripple --corner tt` |
+| stability | stability.phase_margin_deg | 60 deg min | 93.8 deg | ss_cold | extracted | `signoff sim signoff/mudprobe.toml stability` |
+| startup | startup.time_us | 100 us max | 24.4 us | ss_cold | extracted | `signoff sim signoff/mudprobe.toml startup` |
+| clamp_recovery | settle.recovery_ms | printed only | 1525 ms (after power-up) | ss_cold | extracted | `signoff sim signoff/mudprobe.toml settle` |
+| model_gain | model.gain_error_db | 0.3 dB max | 0.0007 dB | tt | Verilog-A model against the extracted channel | `signoff sim signoff/mudprobe.toml model` |
+| tail_headroom (own) | tran.headroom_v | 0.15 V min | 0.194 V | ss_cold | extracted | `signoff sim signoff/mudprobe.toml tran` |
+| settled_after_release (own) | tran.input_error_mv | 1 mV max | 0.264 mV | ff_hot | extracted | `signoff sim signoff/mudprobe.toml tran` |
+| open_loop_gain (own) | openloop.a0_db | 80 dB min | 82.5 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml openloop` |
+| trim_legs (own) | trim.leg_vds_v | 0.1 V min | 0.308 V | ss_cold | extracted | `signoff sim signoff/mudprobe.toml trim` |
 
-The run ended in SIGNOFF PASS. Rows marked own are the project's, in signoff/mudprobe.toml; the rest are the specification's. The trim search picked code 4 at tt, 5 at ss_cold and 3 at ff_hot. `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml` both ended in SIGNOFF PASS.
+The run ended in SIGNOFF PASS. Rows marked own are the project's, in signoff/mudprobe.toml; the rest are the specification's. The trim search picked code 4 at tt, 5 at ss_cold and 3 at ff_hot. `signoff run` of signoff/opamp.toml, clamp.toml, bias.toml, divider.toml and channel.toml each ended in SIGNOFF PASS, with zero DRC errors in both decks and an LVS match.
 
 Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
 
 | Fault | Configuration | Must fail | Caught |
 |---|---|---|---|
-| no_startup, the bias without its start-up injector | signoff/mudprobe.toml | spec:startup | yes |
+| no_startup, the bias without its start-up injector, in its schematic and its drawing | signoff/mudprobe.toml | spec:startup | yes |
 | pair_unit_swapped, one letter of the input pair's pattern typed wrong | signoff/opamp.toml | lvs | yes |
-| divider_units, 89 R2 units typed for 99 in the divider's generator, which moves the model's beta | signoff/mudprobe.toml | spec:gain_1k | yes |
+| divider_units, 89 R2 units typed for 99 in the divider's generator, which the netlist and the drawing both follow, and which moves the model's beta | signoff/mudprobe.toml | spec:gain_1k | yes |
+| fb_on_out, the macro's fb strap taking its lower end from the op-amp's out pin instead of inn | signoff/channel.toml | lvs | yes |
 
-### Crossings and mismatch
+### Sweeps outside CI
 
-`make crossings` runs the openloop, trim, stability, startup, ac, noise, psrr and tran benches with `signoff sim sweeps/crossings.toml BENCH`, at the three corners and at six crossings of the specification's ranges: ss and ff at 70 C on 1.62 V, sf and fs at 1.8 V and 27 C, ss at 0 C on 1.62 V with low resistors and capacitors, and ff at 70 C on 1.98 V with high ones. It records what signoff printed in runs/crossings.md. The first cut missed tail_headroom at ss_cold_rc_low (0.131 V, runs/crossings_first_cut.md), and doc/failures.rst gives the mend. With the extracted core, every row holds at every crossing. The thinnest are tail_headroom, 0.171 V at ss_cold_rc_low, and open_loop_gain, 81.6 dB at ff_hot_low.
+`make crossings` runs the openloop, trim, stability, startup, ac, noise, psrr and tran benches with `signoff sim sweeps/crossings.toml BENCH`, at the three corners and at six crossings of the specification's ranges: ss and ff at 70 C on 1.62 V, sf and fs at 1.8 V and 27 C, ss at 0 C on 1.62 V with low resistors and capacitors, and ff at 70 C on 1.98 V with high ones. It records what signoff printed in runs/crossings.md. The first cut missed tail_headroom at ss_cold_rc_low (0.131 V, runs/crossings_first_cut.md), and doc/failures.rst gives the mend. With the op-amp and clamp extracted and the bias and divider as schematics, before those two were drawn, every row held at every crossing. The thinnest were tail_headroom, 0.171 V at ss_cold_rc_low, and open_loop_gain, 81.6 dB at ff_hot_low. The target has not been run again with all four cells drawn.
 
-`make gain-mismatch` runs 300 fixed-seed mismatch samples of the ac bench at tt with `signoff sim sweeps/gain_mismatch.toml ac --corner tt --samples 300` and records the output in runs/gain_mismatch.md. With the extracted core, the mean gain is 39.90 dB with a sigma of 0.040 dB, so 3 sigma is 0.12 dB against the project's budget of 0.45 dB.
+`make gain-mismatch` runs 300 fixed-seed mismatch samples of the ac bench at tt with `signoff sim sweeps/gain_mismatch.toml ac --corner tt --samples 300` and records the output in runs/gain_mismatch.md. With the op-amp and clamp extracted, the mean gain was 39.90 dB with a sigma of 0.040 dB, so 3 sigma is 0.12 dB against the project's budget of 0.45 dB. This target has not been run again either.
 
-Neither target runs in CI. signoff/pending, the list of open rows that CI prints, is empty.
+`make trim-mismatch` runs the trim search over 30 fixed-seed mismatch samples at ss_cold and at ff_hot (sweeps/trim_mismatch.toml) and records the output in runs/trim_mismatch.md. With all four cells extracted, the trimmed corner lies between 3.02 and 3.35 Hz at ss_cold and between 2.97 and 3.45 Hz at ff_hot, at most 7.9% from 3.2 Hz.
 
-doc/datasheet.md gives the results at each corner, the trim procedure, the error budget, the areas, the recovery times and the model's parameters.
+`make characterisation` runs the distortion, recovery, noise and tran benches at the three corners (sweeps/characterisation.toml) and computes the noise efficiency factor with `python3 -m mudprobe.characterise nef`, recording all of it in runs/characterisation.md. With all four cells extracted, distortion at 1 kHz stays under 0.11% up to 10 mVpp, the largest input with distortion under 1% is 12.7 mVpp at ss_cold, the output is back within 1 mV of its rest 184 us at most after a 200 mV electrode step with settle_n pulsed low for 1 ms, and the noise efficiency factor is 6.98 to 7.18.
+
+`make array` runs the model's 16-channel example on a card of the model bench at tt for reference source resistances of 1, 10 and 100 ohm, and records it in runs/array.md. The worst crosstalk between channels is -74.0, -54.2 and -36.3 dB, from the model.
+
+None of these targets runs in CI. signoff/pending, the list of open items that CI prints, holds one project row, mudprobe_lfp, for the chopper-stabilised variant that the specification announces and that is not built yet.
+
+doc/datasheet.md gives the results at each corner, the trim procedure, the error budget, the areas and pins, the recovery times, distortion and noise efficiency, and the model's parameters.
 
 ## Model
 
-model/mudprobe.va is a Verilog-A model of the channel with the ports vdd, vss, in, vref and out, compiled by OpenVAF into build/model/mudprobe.osdi (`make model`). It carries the gain, both corners, white and flicker noise, an input offset and supply rejection from either rail. R_p and C_in sit from `in` to vref and the electrode stays outside, in the system's bench. The model bench (`python3 -m mudprobe.model`) runs the trim search, takes each parameter from runs of the divider, the op-amp with its real load and the clamp at the picked code, writes them to model_parameters.spice in its run folder, and simulates the model and the transistors in the same electrode fixture. It prints gain_error_db, the row model_gain, and the model's and the transistors' corners, noise and supply rejection beside it. The datasheet shows how to instantiate the model in ngspice.
+model/mudprobe.va is a Verilog-A model of the channel with the ports vdd, vss, in, vref, out and settle_n, compiled by OpenVAF into build/model/mudprobe.osdi (`make model`). It carries the gain, both corners, white and flicker noise, an input offset that each instance may set, supply rejection from either rail, the settle switch and a smooth limit inside the rails, so a system bench can follow the power-up rule with it. R_p and C_in sit from `in` to vref and the electrode stays outside, in the system's bench. The model bench (`python3 -m mudprobe.model`) runs the trim search, takes each parameter from runs of the divider, the op-amp with its real load and the clamp at the picked code, writes them to model_parameters.spice in its run folder, and simulates the model and the transistors in the same electrode fixture. It prints gain_error_db, the row model_gain, and the model's and the transistors' corners, noise and supply rejection beside it. The datasheet shows how to instantiate the model in ngspice, and model/array.spice, written by model/array.py, places 16 channels on one reference.
 
 ## Logic
 
@@ -122,8 +146,9 @@ The channel has no logic. The trim and settle pins are static levels driven from
 
 - `signoff`, the project's sign-off command, must be on PATH. It judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and is not a sign-off.
 - ngspice 45, OpenVAF, and the sky130A kit under $PDK_ROOT.
-- Python 3.11 with numpy, pytest and klayout (pinned in .ci/run). The specification also names scipy, which no code imports yet, so CI does not install it.
-- matplotlib 3.11.2 for `make plots` alone, which CI does not run.
+- Magic, for the macro's LEF.
+- Python 3.11 with numpy, pytest and klayout, pinned in .ci/run, which installs them into a virtual environment under build/venv and puts it first on PATH, since a distribution's own Python refuses pip outside one. The specification also names scipy, which no code imports yet, so CI does not install it.
+- matplotlib 3.11.2 for the curves of `make plots` alone, which CI does not run.
 
 ## Use
 
@@ -131,12 +156,15 @@ The channel has no logic. The trim and settle pins are static levels driven from
 |---|---|
 | `make sim` | runs the main function (power-up, settle release and a 50 uVpp sine at 1 kHz) at tt and prints its gain |
 | `make test` | runs the measurement tests under tests/ |
-| `make build` | writes the generated divider netlist, draws the core's GDS and compiles the model into build/ |
+| `make build` | writes the generated divider netlist, draws the four cells and the macro, writes the macro's LEF and compiles the model into build/ |
 | `make model` | compiles model/mudprobe.va with OpenVAF into build/model/mudprobe.osdi |
 | `make check` | builds the generated netlists, the layout and the model, runs the tests and `signoff run` on each configuration in signoff/ |
 | `make plots` | draws the layout pictures from the built GDS, and the gain and noise curves from the model bench of the last whole run, into doc/ |
 | `make crossings` | runs the short benches at the crossing corners and writes runs/crossings.md (outside CI) |
 | `make gain-mismatch` | runs 300 mismatch samples of the ac bench and writes runs/gain_mismatch.md (outside CI) |
+| `make trim-mismatch` | runs 30 mismatch samples of the trim search at ss_cold and ff_hot and writes runs/trim_mismatch.md (outside CI) |
+| `make characterisation` | runs distortion, recovery, noise and power at the three corners and writes runs/characterisation.md (outside CI) |
+| `make array` | runs the model's 16-channel example and writes runs/array.md (outside CI) |
 | `.ci/run` | installs what CI uses and runs `make check` |
 
-The benches are plain ngspice decks in bench/, one for each row of the limits, sharing bench/fixture.spice. The trim search is a Python command (`python3 -m mudprobe.trim`) that simulates every code and picks the one whose low corner lies nearest 3.2 Hz on a log scale. doc/design_review.rst keeps the review of the plan, and doc/failures.rst the design failures met so far.
+The benches are plain ngspice decks in bench/, one for each row of the limits, sharing bench/fixture.spice. They read the bias current from a copy of the bias's pb diode unit (bench/monitor.spice), because extraction renumbers the bias's own resistors. The trim search is a Python command (`python3 -m mudprobe.trim`) that simulates every code and picks the one whose low corner lies nearest 3.2 Hz on a log scale. doc/design_review.rst keeps the review of the plan, and doc/failures.rst the design failures met so far.

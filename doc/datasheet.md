@@ -6,9 +6,10 @@ mudprobe is one recording channel of a microelectrode-array sensor chip for cell
 
 Every figure below names its run and its netlist.
 
-- **Whole run** is `signoff run signoff/mudprobe.toml`, with the op-amp and clamp extracted from their layout (capacitance only) and the bias and divider as schematics with estimated wire loads. signoff labels such rows "met on the schematic" because two cells are schematics. The curves and the model's parameters come from the model bench of this run, in build/signoff/mudprobe/spec/model/.
-- **Cell runs** are `signoff run signoff/opamp.toml` and `signoff run signoff/clamp.toml`, on each extracted cell alone.
-- **Crossings** and **gain mismatch** are `make crossings` and `make gain-mismatch`, recorded in runs/crossings.md and runs/gain_mismatch.md, on the extracted op-amp and clamp.
+- **Whole run** is `signoff run signoff/mudprobe.toml`, with all four cells extracted from their layouts (capacitance only). signoff names no cell as simulated from its schematic. The curves and the model's parameters come from the model bench of this run, in build/signoff/mudprobe/spec/model/.
+- **Cell runs** are `signoff run signoff/opamp.toml`, `clamp.toml`, `bias.toml` and `divider.toml`, each on its extracted cell alone, and **macro run** is `signoff run signoff/channel.toml`, on the channel macro extracted flat.
+- **Trim mismatch** and **characterisation** are `make trim-mismatch` and `make characterisation`, recorded in runs/trim_mismatch.md and runs/characterisation.md, with all four cells extracted.
+- **Crossings** and **gain mismatch** are `make crossings` and `make gain-mismatch`, recorded in runs/crossings.md and runs/gain_mismatch.md. They ran on the extracted op-amp and clamp, with the bias and divider as schematics before those were drawn, and have not been run again since.
 - **Model** figures come from the Verilog-A model, simulated by the model bench in the same fixture as the transistors.
 
 ## The channel
@@ -75,22 +76,22 @@ Whole run, at the three corners of the specification, tt (1.8 V, 27 C), ss_cold 
 | Gain at 1 kHz (ac) | 39.3 to 40.7 | 39.901 | 39.890 | 39.904 | dB |
 | Low -3 dB corner after trim | 1 to 10 | 3.216 (code 4) | 3.115 (code 5) | 3.333 (code 3) | Hz |
 | Low -3 dB corner at code 4, printed | none | 3.216 | 2.749 | 3.786 | Hz |
-| High -3 dB corner | 7500 min | 17335 | 13220 | 22830 | Hz |
+| High -3 dB corner | 7500 min | 17353 | 13231 | 22857 | Hz |
 | Input-referred noise, 300 Hz to 7.5 kHz | 6 max | 3.41 | 3.56 | 3.35 | uVrms |
 | Supply rejection from vdd at 1 kHz | 50 min | 82.95 | 82.13 | 83.53 | dB |
-| Supply rejection from vss at 1 kHz | 50 min | 66.13 | 63.73 | 68.61 | dB |
-| Input offset sigma, 30 mismatch samples | 1.5 max | 0.250 | | | mV |
+| Supply rejection from vss at 1 kHz | 50 min | 66.15 | 63.74 | 68.63 | dB |
+| Input offset sigma, 30 mismatch samples | 1.5 max | 0.298 | | | mV |
 | Power | 60 max | 37.3 | | | uW |
-| Output ripple from a 20 mVpp 1 MHz supply square (stretch) | 4 max | 2.97 | | | mVpp |
-| Phase margin of the channel's loop | 60 min | 94.1 | 93.9 | 94.5 | deg |
-| Bias start-up to 90% of its current, both starts | 100 max | 16.7 | 22.9 | 13.4 | us |
-| Model against transistors, gain at 1 kHz | 0.3 max | 0.0005 | 0.0007 | 0.0002 | dB |
+| Output ripple from a 20 mVpp 1 MHz supply square (stretch) | 4 max | 2.43 | | | mVpp |
+| Phase margin of the channel's loop | 60 min | 94.1 | 93.8 | 94.5 | deg |
+| Bias start-up to 90% of its current, both starts | 100 max | 17.9 | 24.4 | 14.3 | us |
+| Model against transistors, gain at 1 kHz | 0.3 max | 0.0007 | 0.0007 | 0.0003 | dB |
 | Tail headroom (project row) | 0.15 min | 0.398 | 0.194 | 0.622 | V |
 | Mean of in - vref after release (project row) | 1 max | 0.247 | 0.229 | 0.264 | mV |
 | Op-amp open-loop gain at 1 Hz (project row) | 80 min | 82.91 | 82.45 | 83.04 | dB |
 | Lowest voltage across the trim legs (project row) | 0.1 min | 0.525 | 0.308 | 0.768 | V |
 
-Beyond the three corners, `make crossings` runs the short benches at ss and ff at 70 C on 1.62 V, sf and fs at 1.8 V, and ss and ff with the passives' corners swapped. Every row holds there. The thinnest margins are the tail headroom (0.171 V at ss_cold_rc_low), the open-loop gain (81.6 dB at ff_hot_low), the noise (3.81 uVrms at ff_hot_rc_high) and the phase margin (93.3 degrees at ff_hot_rc_high). Over 300 mismatch samples at tt, `make gain-mismatch` gives a mean gain of 39.90 dB with a sigma of 0.040 dB.
+Beyond the three corners, `make crossings` ran the short benches at ss and ff at 70 C on 1.62 V, sf and fs at 1.8 V, and ss and ff with the passives' corners swapped. Every row held there. The thinnest margins are the tail headroom (0.171 V at ss_cold_rc_low), the open-loop gain (81.6 dB at ff_hot_low), the noise (3.81 uVrms at ff_hot_rc_high) and the phase margin (93.3 degrees at ff_hot_rc_high). Over 300 mismatch samples at tt, `make gain-mismatch` gave a mean gain of 39.90 dB with a sigma of 0.040 dB. Both runs predate the drawn bias and divider.
 
 ![Gain against frequency](gain_mudprobe.png)
 
@@ -122,7 +123,9 @@ Low corner at every code and corner, from the trim bench of the whole run (Hz):
 | 6 | 4.019 | 3.463 | 4.686 | 1.250 |
 | 7 | 4.411 | 3.815 | 5.119 | 1.371 |
 
-The bold entries are the codes that the trim search picks. The ratios at ss_cold and ff_hot differ from those at tt by 1.4% at most for codes 1 to 7 and by 2.7% at code 0. The trim search in the benches does the same by simulation. It runs every code and picks the one nearest 3.2 Hz. After trim the corner lies within 5% of 3.2 Hz at every corner, against the specification's window of 1 to 10 Hz. The untrimmed spread is 2.75 to 3.79 Hz.
+The bold entries are the codes that the trim search picks. The ratios at ss_cold and ff_hot differ from those at tt by 1.4% at most for codes 1 to 7 and by 2.7% at code 0. The trim search in the benches does the same by simulation. It runs every code and picks the one nearest 3.2 Hz. At the three corners the trimmed corner lies within 4.2% of 3.2 Hz, and the untrimmed spread is 2.75 to 3.79 Hz.
+
+Mismatch moves the corner further, because R_p follows the replica current of each channel. Over 30 fixed-seed mismatch samples at each extreme corner (trim mismatch), the trimmed corner lies between 3.02 and 3.35 Hz at ss_cold, where the search picks codes 4 to 6, and between 2.97 and 3.45 Hz at ff_hot, where it picks codes 2 and 3. That is 7.9% from 3.2 Hz at worst, well inside the specification's window of 1 to 10 Hz.
 
 The trim acts on the low corner alone. It changes neither gain nor offset.
 
@@ -174,32 +177,54 @@ The amplifier's noise is fitted as white plus flicker to its input-referred dens
 | Source | Value | Run |
 |---|---|---|
 | Systematic input offset | 2.5 uV at tt, 5.4 uV at ss_cold, 0.8 uV at ff_hot | closed-loop block run of the whole run |
-| Random input offset, sigma | 0.250 mV | offset bench, 30 samples at tt, whole run |
-| Output rest, 3 sigma | vref +/- 75 mV | 100 times the input offset |
+| Random input offset, sigma | 0.298 mV | offset bench, 30 samples at tt, whole run |
+| Output rest, 3 sigma | vref +/- 89 mV | 100 times the input offset |
 
 The trim does not act on offset.
 
 ## Area
 
-| Cell | Area | Source |
-|---|---|---|
-| mudprobe_opamp | 23918 um2 (167.6 x 142.7 um) | drawn, area_um2 of the op-amp's cell run |
-| mudprobe_clamp | 6383 um2 (85.4 x 74.8 um) | drawn, area_um2 of the clamp's cell run |
-| mudprobe_bias | about 4,100 to 6,000 um2 | estimate, not drawn |
-| mudprobe_divider | about 5,600 to 8,200 um2 | estimate, not drawn |
-| Channel | about 0.040 to 0.045 mm2 | drawn cells plus estimates |
+Every cell is drawn, and the channel macro mudprobe places the four as instances. The areas are the figures area_um2 of the cell runs and the macro run.
 
-The estimates scale the device area of each schematic (2,069 um2 of gates and resistor bodies in the bias, 2,820 um2 of resistor bodies in the divider) by 2.0 to 2.9, the ratio of cell area to device area in the drawn op-amp and clamp.
+| Cell | Area | Size |
+|---|---|---|
+| mudprobe_opamp | 23918 um2 | 167.6 x 142.7 um |
+| mudprobe_clamp | 6383 um2 | 85.4 x 74.8 um |
+| mudprobe_bias | 4756 um2 | 67.6 x 70.4 um |
+| mudprobe_divider | 7922 um2 | 99.6 x 79.6 um |
+| mudprobe, the channel macro | 55600 um2 | 177.6 x 313.0 um |
+
+The four cells add up to 42979 um2. The macro is 29% larger, for its supply straps, the gaps that carry the signal straps and a top row that holds the divider alone. The earlier estimate of 0.040 to 0.045 mm2 for the channel counted the cells alone, from the device area of the then undrawn bias and divider, and the drawn macro comes to 0.056 mm2.
+
+The op-amp sits at the bottom of the macro with its pins on its top edge, the clamp and bias stand above it, and the divider, turned upside down so that its pins face them, is on top. vss runs up the left edge and vdd up the right edge, each on a 2.5 um met4 strap over the whole height, so channels stacked in a column share both. The LEF abstract (build/lef/mudprobe.lef, written by Magic from the GDS) covers all other metal as obstruction.
+
+| Pin | Layer | Edge | Centre from the bottom |
+|---|---|---|---|
+| vss | met4 | left, strap | whole height |
+| vdd | met4 | right, strap | whole height |
+| in | met3 | left | 146.2 um |
+| trim0 | met2 | left | 146.8 um |
+| trim1 | met2 | left | 146.0 um |
+| trim2 | met2 | left | 145.2 um |
+| settle_n | met2 | left | 169.5 um |
+| vref | met3 | left | 184.3 um |
+| out | met3 | right | 146.2 um |
+
+![Channel macro](layout_mudprobe.png)
 
 ![Drawn op-amp](layout_mudprobe_opamp.png)
 
 ![Drawn clamp](layout_mudprobe_clamp.png)
 
-Both pictures are drawn from the GDS that `make build` writes, by layout/plot.py.
+![Drawn bias](layout_mudprobe_bias.png)
+
+![Drawn divider](layout_mudprobe_divider.png)
+
+The pictures are drawn from the GDS that `make build` writes, by layout/plot.py.
 
 ## Power-up, recovery and stability
 
-The bias reaches 90% of its design current within 22.9 us at worst, from a 10 us supply ramp and from the zero-current state (startup bench, whole run).
+The bias reaches 90% of its design current within 24.4 us at worst, from a 10 us supply ramp and from the zero-current state (startup bench, whole run).
 
 With settle_n used as in the operating conditions, `in` follows vref through the settle switch. In the tran bench, vref rises with 36 ms and settle_n is released at 250 ms. Over the gain window 10 to 20 ms after release, `in` sits 0.23 to 0.26 mV below vref (settled_after_release). The output therefore rests about 25 mV below vref (0.875 V against 0.9 V at tt) and drifts by about 1 V/s, 0.880 to 0.871 V across the window at tt, because vref is still rising by about 18 uV/ms and `in` follows it only through R_p and the electrode, a time constant of about 50 ms. The tran bench removes that drift before it fits the sine.
 
@@ -211,20 +236,54 @@ Without settle_n, only the clamp pulls `in` to vref (settle bench, whole run, ti
 | Electrode step of +200 mV | 192 ms | 219 ms | 168 ms |
 | Power-up from 0 V with the electrode at 0 V | 1336 ms | 1525 ms | 1120 ms |
 
-A recovery with settle_n pulsed low after an electrode step has not been run.
+With settle_n pulsed low for 1 ms from the moment of a 200 mV electrode step, the switch carries the charge instead. The recovery bench times the sampled output from the step until it last leaves a 1 mV band around its rest, release included (characterisation):
+
+| Step | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| -200 mV | 104.7 us | 142.0 us | 76.7 us |
+| +200 mV | 116.4 us | 183.9 us | 87.3 us |
+
+The switch's on-resistance sets the pace, 3.0 kohm at tt, 5.3 kohm at ss_cold and 2.3 kohm at ff_hot with the electrode's 1 nF (r_settle of the model bench), and the release itself moves the output by under 1 mV. The pulse of 1 ms therefore leaves a margin of five or more.
 
 The channel's loop has 93.9 degrees of phase margin at worst (stability bench) and 93.3 degrees over the crossings. The op-amp alone needs a closed-loop gain of 21.5 dB (12) or more for 60 degrees of margin under resistive feedback. The openloop bench of the op-amp's cell run prints min_gain_60deg_db of 19.5 dB at tt, 17.8 dB at ss_cold and 21.5 dB at ff_hot. It must not be used as a follower, whose phase margin is -7.7 degrees at ff_hot.
 
+## Distortion and noise efficiency
+
+The distortion bench starts from the operating point and drives the electrode with 1 kHz sines from 1 to 30 mVpp. For each it fits the last four cycles of the sampled output to the fundamental and four harmonics together with a mean and a linear drift, because the clamp is still settling slowly and a drift left in would set a floor of its own. The largest clean input is where the distortion reaches 1%, between two runs of the list (characterisation).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Distortion at 1 mVpp | 0.0013% | 0.0018% | 0.0011% |
+| Distortion at 5 mVpp | 0.0083% | 0.011% | 0.0058% |
+| Distortion at 10 mVpp | 0.045% | 0.103% | 0.028% |
+| Largest input with distortion under 1% | 14.3 mVpp | 12.7 mVpp | 15.3 mVpp |
+
+The output swing sets the largest input, since 12.7 mVpp at ss_cold is 1.27 Vpp around vref on a 1.62 V supply.
+
+The noise efficiency factor compares the channel's input noise with that of a lone bipolar transistor at the same supply current,
+
+NEF = v_ni sqrt(2 I_tot / (pi U_T 4kT BW)),
+
+with v_ni the input-referred noise over 300 Hz to 7.5 kHz from the noise bench, I_tot the supply current from the tran bench's power, U_T = kT/q and BW = 7.2 kHz (characterisation).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Input-referred noise | 3.41 uVrms | 3.56 uVrms | 3.35 uVrms |
+| Supply current | 20.7 uA | 16.4 uA | 27.6 uA |
+| Noise efficiency factor | 7.06 | 7.18 | 6.98 |
+
 ## Behavioural model
 
-model/mudprobe.va is a Verilog-A module, compiled by OpenVAF (`make model`) into build/model/mudprobe.osdi. It has the channel's analog ports vdd, vss, in, vref and out, and reads as the channel's equations.
+model/mudprobe.va is a Verilog-A module, compiled by OpenVAF (`make model`) into build/model/mudprobe.osdi. It has the channel's ports vdd, vss, in, vref, out and settle_n, and reads as the channel's equations.
 
 - R_p and C_in from `in` to vref, with R_p's thermal noise, and the rails' coupling capacitances into `in`. The electrode is not inside, since the system bench keeps its own.
+- The settle switch from `in` to vref, r_settle when settle_n is low, with a smooth step around half the supply.
 - The op-amp as a DC gain a0 with a first pole at gbw/a0 and a second pole, inside the divider's loop of ratio beta. The gain is a0/(1 + a0 beta) and the high corner lies near beta gbw.
 - Input-referred white and flicker noise of the amplifier, an input offset vos, and the divider current into vref.
 - Each rail reaches the output in phase and through a derivative, both taken from the amplifier's response at 1 kHz.
+- A smooth limit keeps the output 50 mV inside each rail.
 
-Every filter is built from internal nodes and ddt, since OpenVAF is continuous-time only. The model has no trim or settle pins, and the trim enters through R_p at the trimmed code. It does not model power-up, recovery, clipping or slewing.
+Every filter and the settle switch are built from internal nodes, ddt and smooth functions, since OpenVAF is continuous-time only. The model has no trim pins, and the trim enters through R_p at the trimmed code. It follows the power-up rule, recovery through the settle switch and clipping at the rails, but not slewing, the bias's start-up or the op-amp's own recovery from a rail.
 
 ### Parameters
 
@@ -233,8 +292,9 @@ The model bench (`python3 -m mudprobe.model`, the model bench of the whole run) 
 | Parameter | Meaning | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | rp | clamp resistance at the picked code (ohm) | 49.2e6 | 50.7e6 | 47.5e6 |
-| cin | capacitance from in to vref (F) | 0.489e-12 | 0.435e-12 | 0.589e-12 |
-| c_vdd, c_vss | capacitance from each rail to in (F) | 56e-15, 57e-15 | 67e-15, 54e-15 | 54e-15, 58e-15 |
+| cin | capacitance from in to vref (F) | 0.497e-12 | 0.435e-12 | 0.585e-12 |
+| c_vdd, c_vss | capacitance from each rail to in, with its sign (F) | 56e-15, 57e-15 | 67e-15, 54e-15 | 54e-15, 58e-15 |
+| r_settle | settle switch's on-resistance, clamp block run with settle_n low (ohm) | 3.02e3 | 5.27e3 | 2.25e3 |
 | beta | divider ratio | 0.0100 | 0.0100 | 0.0100 |
 | r_divider | divider resistance (ohm) | 488e3 | 545e3 | 430e3 |
 | a0 | op-amp gain at 1 Hz | 13974 | 13264 | 14182 |
@@ -253,14 +313,14 @@ The model runs in the same electrode fixture as the transistors, at the same cod
 
 | Figure | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz (dB) | 39.9005 | 39.9011 | 39.8891 | 39.8898 | 39.9046 | 39.9044 |
+| Gain at 1 kHz (dB) | 39.9005 | 39.9012 | 39.8891 | 39.8898 | 39.9047 | 39.9044 |
 | Low corner (Hz) | 3.2157 | 3.2159 | 3.1151 | 3.1153 | 3.3333 | 3.3333 |
-| High corner (Hz) | 17138 | 17334 | 13186 | 13219 | 22726 | 22828 |
+| High corner (Hz) | 17139 | 17352 | 13187 | 13230 | 22729 | 22856 |
 | Noise, 300 Hz to 7.5 kHz (uVrms) | 3.427 | 3.414 | 3.553 | 3.556 | 3.339 | 3.345 |
-| Supply rejection from vdd (dB) | 82.79 | 82.95 | 82.06 | 82.13 | 83.34 | 83.52 |
-| Supply rejection from vss (dB) | 66.12 | 66.13 | 63.77 | 63.73 | 68.68 | 68.61 |
+| Supply rejection from vdd (dB) | 82.78 | 82.95 | 82.05 | 82.13 | 83.34 | 83.52 |
+| Supply rejection from vss (dB) | 66.14 | 66.15 | 63.78 | 63.74 | 68.70 | 68.64 |
 
-The model's high corner lies 0.2% to 1.1% below the transistors'.
+The model's high corner lies 0.3% to 1.2% below the transistors'.
 
 ### Use in ngspice
 

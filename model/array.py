@@ -10,7 +10,7 @@ DRIVEN = 0
 SEED = 1
 
 # The datasheet's input offset sigma, from the offset bench at tt.
-OFFSET_SIGMA_V = 0.25e-3
+OFFSET_SIGMA_V = 0.298e-3
 ELECTRODE_DC_V = 0.2
 
 DECK = Path(__file__).resolve().parent / "array.spice"

@@ -28,7 +28,7 @@ rsettle settle_source settle_n 1k
 vsignal0 sig0 vss dc 0 sin(0 {signal_amplitude} 1k {signal_start})
 velectrode0 electrode0 sig0 -0.2
 celectrode0 electrode0 in0 1n
-nchannel0 vdd vss in0 vref out0 settle_n channel_model vos=8.64e-05
+nchannel0 vdd vss in0 vref out0 settle_n channel_model vos=0.000103
 rsample0 out0 sample0 1k
 csample0 sample0 vss 2p
 
@@ -36,7 +36,7 @@ csample0 sample0 vss 2p
 vsignal1 sig1 vss 0
 velectrode1 electrode1 sig1 -0.173333
 celectrode1 electrode1 in1 1n
-nchannel1 vdd vss in1 vref out1 settle_n channel_model vos=0.0002054
+nchannel1 vdd vss in1 vref out1 settle_n channel_model vos=0.0002448
 rsample1 out1 sample1 1k
 csample1 sample1 vss 2p
 
@@ -44,7 +44,7 @@ csample1 sample1 vss 2p
 vsignal2 sig2 vss 0
 velectrode2 electrode2 sig2 -0.146667
 celectrode2 electrode2 in2 1n
-nchannel2 vdd vss in2 vref out2 settle_n channel_model vos=8.261e-05
+nchannel2 vdd vss in2 vref out2 settle_n channel_model vos=9.847e-05
 rsample2 out2 sample2 1k
 csample2 sample2 vss 2p
 
@@ -52,7 +52,7 @@ csample2 sample2 vss 2p
 vsignal3 sig3 vss 0
 velectrode3 electrode3 sig3 -0.12
 celectrode3 electrode3 in3 1n
-nchannel3 vdd vss in3 vref out3 settle_n channel_model vos=-0.0003258
+nchannel3 vdd vss in3 vref out3 settle_n channel_model vos=-0.0003883
 rsample3 out3 sample3 1k
 csample3 sample3 vss 2p
 
@@ -60,7 +60,7 @@ csample3 sample3 vss 2p
 vsignal4 sig4 vss 0
 velectrode4 electrode4 sig4 -0.0933333
 celectrode4 electrode4 in4 1n
-nchannel4 vdd vss in4 vref out4 settle_n channel_model vos=0.0002263
+nchannel4 vdd vss in4 vref out4 settle_n channel_model vos=0.0002698
 rsample4 out4 sample4 1k
 csample4 sample4 vss 2p
 
@@ -68,7 +68,7 @@ csample4 sample4 vss 2p
 vsignal5 sig5 vss 0
 velectrode5 electrode5 sig5 -0.0666667
 celectrode5 electrode5 in5 1n
-nchannel5 vdd vss in5 vref out5 settle_n channel_model vos=0.0001116
+nchannel5 vdd vss in5 vref out5 settle_n channel_model vos=0.000133
 rsample5 out5 sample5 1k
 csample5 sample5 vss 2p
 
@@ -76,7 +76,7 @@ csample5 sample5 vss 2p
 vsignal6 sig6 vss 0
 velectrode6 electrode6 sig6 -0.04
 celectrode6 electrode6 in6 1n
-nchannel6 vdd vss in6 vref out6 settle_n channel_model vos=-0.0001342
+nchannel6 vdd vss in6 vref out6 settle_n channel_model vos=-0.00016
 rsample6 out6 sample6 1k
 csample6 sample6 vss 2p
 
@@ -84,7 +84,7 @@ csample6 sample6 vss 2p
 vsignal7 sig7 vss 0
 velectrode7 electrode7 sig7 -0.0133333
 celectrode7 electrode7 in7 1n
-nchannel7 vdd vss in7 vref out7 settle_n channel_model vos=0.0001453
+nchannel7 vdd vss in7 vref out7 settle_n channel_model vos=0.0001732
 rsample7 out7 sample7 1k
 csample7 sample7 vss 2p
 
@@ -92,7 +92,7 @@ csample7 sample7 vss 2p
 vsignal8 sig8 vss 0
 velectrode8 electrode8 sig8 0.0133333
 celectrode8 electrode8 in8 1n
-nchannel8 vdd vss in8 vref out8 settle_n channel_model vos=9.114e-05
+nchannel8 vdd vss in8 vref out8 settle_n channel_model vos=0.0001086
 rsample8 out8 sample8 1k
 csample8 sample8 vss 2p
 
@@ -100,7 +100,7 @@ csample8 sample8 vss 2p
 vsignal9 sig9 vss 0
 velectrode9 electrode9 sig9 0.04
 celectrode9 electrode9 in9 1n
-nchannel9 vdd vss in9 vref out9 settle_n channel_model vos=7.353e-05
+nchannel9 vdd vss in9 vref out9 settle_n channel_model vos=8.765e-05
 rsample9 out9 sample9 1k
 csample9 sample9 vss 2p
 
@@ -108,7 +108,7 @@ csample9 sample9 vss 2p
 vsignal10 sig10 vss 0
 velectrode10 electrode10 sig10 0.0666667
 celectrode10 electrode10 in10 1n
-nchannel10 vdd vss in10 vref out10 settle_n channel_model vos=7.106e-06
+nchannel10 vdd vss in10 vref out10 settle_n channel_model vos=8.47e-06
 rsample10 out10 sample10 1k
 csample10 sample10 vss 2p
 
@@ -116,7 +116,7 @@ csample10 sample10 vss 2p
 vsignal11 sig11 vss 0
 velectrode11 electrode11 sig11 0.0933333
 celectrode11 electrode11 in11 1n
-nchannel11 vdd vss in11 vref out11 settle_n channel_model vos=0.0001367
+nchannel11 vdd vss in11 vref out11 settle_n channel_model vos=0.0001629
 rsample11 out11 sample11 1k
 csample11 sample11 vss 2p
 
@@ -124,7 +124,7 @@ csample11 sample11 vss 2p
 vsignal12 sig12 vss 0
 velectrode12 electrode12 sig12 0.12
 celectrode12 electrode12 in12 1n
-nchannel12 vdd vss in12 vref out12 settle_n channel_model vos=-0.0001841
+nchannel12 vdd vss in12 vref out12 settle_n channel_model vos=-0.0002195
 rsample12 out12 sample12 1k
 csample12 sample12 vss 2p
 
@@ -132,7 +132,7 @@ csample12 sample12 vss 2p
 vsignal13 sig13 vss 0
 velectrode13 electrode13 sig13 0.146667
 celectrode13 electrode13 in13 1n
-nchannel13 vdd vss in13 vref out13 settle_n channel_model vos=-4.073e-05
+nchannel13 vdd vss in13 vref out13 settle_n channel_model vos=-4.855e-05
 rsample13 out13 sample13 1k
 csample13 sample13 vss 2p
 
@@ -140,7 +140,7 @@ csample13 sample13 vss 2p
 vsignal14 sig14 vss 0
 velectrode14 electrode14 sig14 0.173333
 celectrode14 electrode14 in14 1n
-nchannel14 vdd vss in14 vref out14 settle_n channel_model vos=-0.0001205
+nchannel14 vdd vss in14 vref out14 settle_n channel_model vos=-0.0001437
 rsample14 out14 sample14 1k
 csample14 sample14 vss 2p
 
@@ -148,7 +148,7 @@ csample14 sample14 vss 2p
 vsignal15 sig15 vss 0
 velectrode15 electrode15 sig15 0.2
 celectrode15 electrode15 in15 1n
-nchannel15 vdd vss in15 vref out15 settle_n channel_model vos=0.0001497
+nchannel15 vdd vss in15 vref out15 settle_n channel_model vos=0.0001785
 rsample15 out15 sample15 1k
 csample15 sample15 vss 2p
 

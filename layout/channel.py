@@ -163,7 +163,7 @@ def draw_channel(layout):
     # One met4 strap from the op-amp's inn bus straight up over the bias to the divider.
     _, _, x, y = opamp.port("inn")
     stack(drawing, x, y, "met3", "met4")
-    _, box, _, fb_y = divider.port("fb")
+    _, box, _, _ = divider.port("fb")
     stack(drawing, x, box.bottom + 0.25, "met3", "met4")
     vertical(drawing, "met4", x, y, box.bottom + 0.25)
 

@@ -15,6 +15,12 @@ OSDI = ROOT / "build" / "model" / "mudprobe.osdi"
 SURROUNDINGS = ROOT / "bench" / "surroundings.spice"
 MONITOR = ROOT / "bench" / "monitor.spice"
 
+# The bias and the monitor that reads its current, for every block deck.
+BIAS = f"""xbias vdd vss pb nb mudprobe_bias
+.include "{MONITOR}"
+xmonitor vdd vss pb mudprobe_bias_monitor
+"""
+
 REFERENCE_HZ = 1e3
 OPEN_LOOP_DC_HZ = 1.0
 CLAMP_DC_HZ = 0.1
@@ -343,10 +349,7 @@ vsupply vdd vss {{vdd}}
 vreference vref vss {{vdd/2}}
 
 * AMPLIFIER WITH ITS LOAD
-xbias vdd vss pb nb mudprobe_bias
-.include "{MONITOR}"
-xmonitor vdd vss pb mudprobe_bias_monitor
-xopamp vdd vss inp inn out pb mudprobe_opamp
+{BIAS}xopamp vdd vss inp inn out pb mudprobe_opamp
 xdivider out fb vref vss mudprobe_divider
 rsample out sample 1k
 csample sample vss 2p
@@ -383,10 +386,7 @@ vreference vref 0 dc {{vdd/2}} ac 0
 
 * AMPLIFIER WITH ITS LOAD
 * The input is held at vref by an ideal source, which also measures its current.
-xbias vdd vss pb nb mudprobe_bias
-.include "{MONITOR}"
-xmonitor vdd vss pb mudprobe_bias_monitor
-xopamp vdd vss in fb out pb mudprobe_opamp
+{BIAS}xopamp vdd vss in fb out pb mudprobe_opamp
 xdivider out fb vref vss mudprobe_divider
 rsample out sample 1k
 csample sample vss 2p
@@ -438,10 +438,7 @@ vreference vref vss {{vdd/2}}
 
 * CLAMP AND ITS BIAS
 * The input is held at vref by an ideal source, which also measures its current.
-xbias vdd vss pb nb mudprobe_bias
-.include "{MONITOR}"
-xmonitor vdd vss pb mudprobe_bias_monitor
-xclamp vss in vref nb trim0 trim1 trim2 settle_n mudprobe_clamp
+{BIAS}xclamp vss in vref nb trim0 trim1 trim2 settle_n mudprobe_clamp
 vinput in vref dc 0 ac 1
 
 * STATIC PINS

@@ -152,23 +152,28 @@ def settle_resistance(frequency, admittance, rp):
     return 1 / conductance
 
 
-def capacitance(frequency, admittance):
-    """Capacitance from the susceptance at the reference frequency."""
+def signed_capacitance(frequency, admittance):
+    """Capacitance from the susceptance at the reference frequency, with its sign."""
     value = value_at(frequency, admittance, REFERENCE_HZ).imag / (2 * math.pi * REFERENCE_HZ)
-    if not value >= 0:
-        raise ModelError(f"capacitance at {REFERENCE_HZ:g} Hz is {value:.4g} F, not positive")
+    if not math.isfinite(value):
+        raise ModelError(f"capacitance at {REFERENCE_HZ:g} Hz is {value}")
     return value
 
 
 def rail_coupling(frequency, current):
-    """Signed capacitance from a rail into in, from the current that a unit rail drives into in at the reference frequency.
+    """Capacitance from a rail into in, from the current that a unit rail drives into in.
 
     The schematic amplifier returns more current from vss than the rail couples in directly,
     so the coupling may come out negative, and the model takes it with its sign.
     """
-    value = value_at(frequency, current, REFERENCE_HZ).imag / (2 * math.pi * REFERENCE_HZ)
-    if not math.isfinite(value):
-        raise ModelError(f"rail coupling at {REFERENCE_HZ:g} Hz is {value}")
+    return signed_capacitance(frequency, current)
+
+
+def capacitance(frequency, admittance):
+    """Capacitance from the susceptance at the reference frequency, which must not be negative."""
+    value = signed_capacitance(frequency, admittance)
+    if not value >= 0:
+        raise ModelError(f"capacitance at {REFERENCE_HZ:g} Hz is {value:.4g} F, not positive")
     return value
 
 

@@ -24,9 +24,8 @@ STOP_HZ = 10e3
 POINTS_PER_DECADE = 50
 
 FIXTURE = Path(__file__).resolve().parent.parent / "bench" / "fixture.spice"
-# The fixture's bias monitor copies the pb diode unit.
-RB_MONITOR = "@e.xmonitor.ecopy[i]"
-RB_CURRENT = RB_MONITOR
+# The fixture's bias monitor copies the pb diode unit, so its current is the R_B current.
+RB_CURRENT = "@e.xmonitor.ecopy[i]"
 CHECK_MARK = "trim_check"
 
 VDD_PARAM_PATTERN = re.compile(r"^\s*\.param\b.*\bvdd\s*=", re.IGNORECASE | re.MULTILINE)
@@ -108,7 +107,7 @@ vreference vref_source vss {{vdd/2}}
 vsettle settle_source vss {{vdd}}
 vsignal sig vss dc 0 ac 1
 
-.save v(sample) v(sig) v(in) v(vref) v(vdd) v(vss) v(trim0) v(trim1) v(trim2) {LEG_NODE} {RB_MONITOR}
+.save v(sample) v(sig) v(in) v(vref) v(vdd) v(vss) v(trim0) v(trim1) v(trim2) {LEG_NODE} {RB_CURRENT}
 
 .control
 set filetype=binary

@@ -43,14 +43,14 @@ Findings of the plan's review
    * - 5
      - The start-up row passes with the start-up path removed, because a supply ramp seeds the loop, and a settling time passes a dead bias.
      - moderate
-     - time_us is the time after which the R_B current stays above 90% of its design value, printed from a 10 us ramp and from the zero-current state, and absent when the current ends below.
-     - The startup bench at every corner. The planted fault no_startup in signoff/mudprobe.toml removes the start-up injector and must fail spec:startup; the whole run catches it.
+     - time_us is the time after which the R_B current stays above 90% of its design value, printed from a 10 us ramp and from the zero-current state, and absent when the current ends below. Since the bias is drawn and extracted, the bench reads the R_B current from a copy of the pb diode unit, which carries it (bench/monitor.spice).
+     - The startup bench at every corner, in the whole run and in `signoff run signoff/bias.toml` on the extracted bias alone. The planted fault no_startup in signoff/mudprobe.toml removes the start-up injector from the schematic and the drawing and must fail spec:startup; the whole run catches it.
      - delivered
    * - 6
      - A failed operating point silently becomes a short transient, so AC figures can come from a dead channel.
      - moderate
      - The fixture sets nodesets for pb, nb, in and out. Every deck that starts from an operating point moves its measuring frequency or time out of range when the R_B current is off by more than half or in is more than 1 mV from vref. The trim command checks the same and exits non-zero.
-     - A recorded pair of ac runs on copies of the project (runs/op_check.md); the trim tests plant a dead bias and a clamp pulled off vref.
+     - A recorded pair of ac runs on copies of the project (runs/op_check.md), made before the benches read the R_B current from the pb copy of bench/monitor.spice and not run again since; the trim tests plant a dead bias and a clamp pulled off vref, and the model tests a dead bias, through stand-in cells whose monitor copy reads the stand-in's R_B current, in every CI run.
      - delivered
    * - 7
      - A model error printed with its sign passes the dB row, and a model at code 4 misses the trimmed corner.

@@ -135,7 +135,9 @@ A vector made from a source current, such as -i(vinput), is written to the raw f
 Bias current probe in an extracted bias
 ---------------------------------------
 
-Every bench read the bias current as @r.xdut.xbias.xrb1.rbody[i], the body of R_B's first unit. Once the bias is extracted its resistors are renumbered, so that probe names nothing. Each bench now holds a copy of one of the bias's four nb diode units, with its drain held at nb by a voltage-controlled copy, and reads four times its current. On the schematic bias this copy and the R_B current agreed within 0.6% at tt, ss_cold and ff_hot (ac bench, `signoff sim signoff/mudprobe.toml ac --schematic`).
+Every bench read the bias current as @r.xdut.xbias.xrb1.rbody[i], the body of R_B's first unit. Once the bias is extracted its resistors are renumbered, so that probe names nothing. The first replacement was a copy of one of the bias's four nb diode units, its drain held at nb, read four times over. It agreed with the R_B current within 0.6% at the three corners (ac bench, `signoff sim signoff/mudprobe.toml ac --schematic`), but under mismatch its own small devices added their scatter. The first run of `make trim-mismatch` (cells as signoff/mudprobe.toml then configured them, record since written again) voided 3 of 30 samples at ff_hot, where the copy read 1.55 uA against the operating-point check's 1.5 uA.
+
+The benches now hold a copy of the pb diode unit (bench/monitor.spice), the W = 16 um, L = 2 um device that carries the R_B current itself, with its drain held at pb and its source on a copy of vdd so that its current stays out of the power figures. It agrees with the R_B current within 0.01% at the three corners, and within 2.6% (one sigma) over 30 mismatch samples at ff_hot, where the R_B current itself reached 1.45 uA (ac bench, `signoff sim signoff/mudprobe.toml ac --schematic`, with the R_B current printed beside it in a copy of the deck). The trim search over mismatch then ran every sample.
 
 Divider tap ring too close for the implants
 -------------------------------------------
@@ -155,25 +157,41 @@ The mirror's gate bar began at the first gate head, 0.10 um short of the pb drai
 Decoupling gates too far from an n-tap
 --------------------------------------
 
-The two W = 40 um, L = 20 um decoupling gates first shared one diffusion, whose middle lay more than 15 um from any n-tap, and Magic's full rules flagged LU.3. Each gate now has its own diffusion with an n-tap column between them, and their gate heads join on met3.
+The two W = 40 um, L = 20 um decoupling gates first shared one diffusion, whose middle lay more than 15 um from any n-tap, and Magic's full rules flagged LU.3 (`signoff run signoff/bias.toml`, as were the two notes above). Each gate now has its own diffusion with an n-tap column between them, and their gate heads join on met3.
 
 Channel straps on met5 too close
 --------------------------------
 
-The out and vref straps cross the upper gap of the channel macro on met5, first 2.8 um apart from centre to centre. Their 1.6 um widths left 1.2 um between them against the 1.6 um of met5.2, and both decks reported it (12 errors in Magic's rules). The vref strap now runs 3.4 um above the out strap.
+The out and vref straps cross the upper gap of the channel macro on met5, first 2.8 um apart from centre to centre. Their 1.6 um widths left 1.2 um between them against the 1.6 um of met5.2, and both decks reported it (12 errors in Magic's rules, `signoff run signoff/channel.toml --only drc,lvs`). The vref strap now runs 3.4 um above the out strap.
 
 Distortion runs named after a variable
 --------------------------------------
 
-The distortion deck first wrote each amplitude's run as thd_$peak.raw. ngspice read the whole of peak.raw as the variable's name and stopped with "peak.raw: no such variable". The runs are now written as thd_$peak, without an extension.
+The distortion deck first wrote each amplitude's run as thd_$peak.raw. ngspice read the whole of peak.raw as the variable's name and stopped with "peak.raw: no such variable" (`signoff sim sweeps/characterisation.toml thd --corner tt`). The runs are now written as thd_$peak, without an extension.
 
 Recovery measured from the release
 ----------------------------------
 
-The first recovery deck timed the output from the release of settle_n. At tt the output was already within 1 mV of its rest when settle_n rose (0.56 mV after a -200 mV step), so the measure found no crossing and the run was void. The switch does the recovery while settle_n is low, so the figure now runs from the electrode's step to the last time the output is 1 mV from its rest, the release included.
+The first recovery deck timed the output from the release of settle_n. At tt the output was already within 1 mV of its rest when settle_n rose, 0.56 mV after a -200 mV step in a copy of the deck run by hand with the cells as signoff/mudprobe.toml then configured them, so the measure found no crossing and the run was void (`signoff sim sweeps/characterisation.toml recovery --corner tt`). The switch does the recovery while settle_n is low, so the figure now runs from the electrode's step to the last time the output is 1 mV from its rest, the release included.
 
 
 Noise analysis with a branch current saved
 ------------------------------------------
 
 The bias monitor was first read as i(emonitor), and the noise deck saved it beside inoise_total. With a branch current in its .save line, ngspice stopped the noise analysis with "no data saved for Noise analysis", so the noise row had no value at any corner (noise bench, `signoff sim signoff/mudprobe.toml noise --corner tt`). The benches now save and read the source's current as the device parameter @emonitor[i], and the noise bench gave 3.41 uVrms at tt again.
+
+Negative rail coupling on the schematic op-amp
+----------------------------------------------
+
+The model bench takes each rail's coupling into `in` from the current that the rail drives into the held input. On the schematic op-amp the vss rail returns more current than it couples in, so the coupling came out at -18, -21 and -17 fF at tt, ss_cold and ff_hot, and the bench stopped with "capacitance at 1000 Hz is -1.812e-14 F, not positive" (`signoff sim signoff/mudprobe.toml model --schematic`). On the extracted op-amp it is +57 fF. The model now takes the rail couplings with their sign, and keeps the total capacitance at `in` unchanged.
+
+Plot names in ngspice expressions
+---------------------------------
+
+The array deck compares two runs by their plot names. An expression written $baseline.v(x) stopped with "no such variable", because ngspice reads the dot as part of the variable's name. It is now written {$baseline}.v(x).
+
+Stand-in clamp without a settle switch
+--------------------------------------
+
+The model bench's new block run with settle_n low reads the settle switch's conductance, and the single-pole stand-in cells of the measurement tests had no switch, so the run found none and failed. The stand-in clamp in tests/cases/ideal_cells_pole.spice now has a 5 kohm switch that opens with settle_n high.
+

@@ -9,6 +9,15 @@ from pathlib import Path
 import numpy as np
 
 from mudprobe import corner, ngspice, raw, trim
+from mudprobe.deck import (
+    FIXTURE,
+    RB_CURRENT,
+    BenchError,
+    check_bias_current,
+    check_input_offset,
+    deck_head,
+    settings_from,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "mudprobe.osdi"
@@ -295,15 +304,15 @@ def run(settings, name, text, raw_names):
 
 def check_bias(run_result, name):
     try:
-        trim.check_bias_current(run_result.check("rb_current"))
-    except trim.TrimError as error:
+        check_bias_current(run_result.check("rb_current"))
+    except BenchError as error:
         raise ModelError(f"{name}: {error}") from None
 
 
 def check_input(run_result, name):
     try:
-        trim.check_input_offset(run_result.check("in_offset"))
-    except trim.TrimError as error:
+        check_input_offset(run_result.check("in_offset"))
+    except BenchError as error:
         raise ModelError(f"{name}: {error}") from None
 
 
@@ -325,7 +334,7 @@ def rail_runs(signal_source, prefix, vectors, before_write=()):
 
 
 def divider_deck(settings):
-    return trim.deck_head("mudprobe model block divider", settings) + """
+    return deck_head("mudprobe model block divider", settings) + """
 * SUPPLY AND REFERENCE
 vground vss 0 0
 vreference vref vss {vdd/2}
@@ -347,7 +356,7 @@ write divider_ratio.raw v(fb) v(out) drive_current
 
 
 def open_loop_deck(settings):
-    return trim.deck_head("mudprobe model block open loop", settings) + f"""
+    return deck_head("mudprobe model block open loop", settings) + f"""
 * SUPPLY AND REFERENCE
 vground vss 0 0
 vsupply vdd vss {{vdd}}
@@ -371,7 +380,7 @@ cground inn vref 1
 .control
 set filetype=binary
 op
-let rb_current = {trim.RB_CURRENT}
+let rb_current = {RB_CURRENT}
 echo "{CHECK_MARK} rb_current $&rb_current"
 ac dec 40 0.1 100meg
 write open_loop.raw v(out) v(inp)
@@ -382,7 +391,7 @@ write open_loop.raw v(out) v(inp)
 
 
 def closed_loop_deck(settings):
-    return trim.deck_head("mudprobe model block closed loop", settings) + f"""
+    return deck_head("mudprobe model block closed loop", settings) + f"""
 * SUPPLY AND REFERENCE
 * Every source is referred to ground, so a ripple on vss reaches the amplifier alone.
 vground vss 0 dc 0 ac 0
@@ -404,7 +413,7 @@ set filetype=binary
 
 * OPERATING POINT
 op
-let rb_current = {trim.RB_CURRENT}
+let rb_current = {RB_CURRENT}
 let out_offset = v(out) - v(vref)
 echo "{CHECK_MARK} rb_current $&rb_current"
 echo "{CHECK_MARK} out_offset $&out_offset"
@@ -435,7 +444,7 @@ def clamp_deck(settings, code, settle_low=False):
     title = f"mudprobe model block clamp code {code}" + (" settle_n low" if settle_low else "")
     settle_level = 0 if settle_low else 1
     raw_name = "clamp_settle_input" if settle_low else "clamp_input"
-    return trim.deck_head(title, settings) + f"""
+    return deck_head(title, settings) + f"""
 * SUPPLY AND REFERENCE
 vground vss 0 0
 vsupply vdd vss {{vdd}}
@@ -457,7 +466,7 @@ vsettle settle_n vss {{{settle_level}*vdd}}
 .control
 set filetype=binary
 op
-let rb_current = {trim.RB_CURRENT}
+let rb_current = {RB_CURRENT}
 echo "{CHECK_MARK} rb_current $&rb_current"
 ac dec 20 0.01 10k
 let input_admittance = -i(vinput)
@@ -476,11 +485,11 @@ def channel_deck(settings, code, kind, parameters=None):
     if kind == "transistors":
         title = f"mudprobe model bench transistors code {code}"
         channel = f"""* CHANNEL AS TRANSISTORS
-.include "{trim.FIXTURE}"
+.include "{FIXTURE}"
 """
         preamble = ""
         code_lines = f"alterparam code={code}\nreset\n"
-        checks = f"""let rb_current = {trim.RB_CURRENT}
+        checks = f"""let rb_current = {RB_CURRENT}
 echo "{CHECK_MARK} rb_current $&rb_current"
 """
     elif kind == "model":
@@ -496,7 +505,7 @@ nchannel vdd vss in vref out settle_n channel_model vos={parameters.vos:.8g}
     else:
         raise ModelError(f"kind '{kind}' is neither transistors nor model")
 
-    return trim.deck_head(title, settings) + f"""
+    return deck_head(title, settings) + f"""
 {channel}
 * SOURCES
 * Every source is referred to ground, so a ripple on vss reaches the channel alone.
@@ -695,7 +704,7 @@ def main(environ=None):
     try:
         if not OSDI.is_file():
             raise ModelError(f"{OSDI} does not exist; make model compiles it")
-        settings = trim.settings_from(environ)
+        settings = settings_from(environ)
 
         # CODE FROM THE TRIM SEARCH
         code, trimmed = trim.search(settings)
@@ -716,7 +725,7 @@ def main(environ=None):
                 f"search's {trimmed[code]:.4g} Hz at code {code}"
             )
         lines = figure_lines(model, transistors, parameters, code, notes, trimmed)
-    except (ModelError, trim.TrimError, raw.RawFileError) as error:
+    except (ModelError, BenchError, raw.RawFileError) as error:
         print(f"model bench failed{where}: {error}", file=sys.stderr)
         return 1
 

@@ -2,19 +2,22 @@
 
 import math
 import os
-import re
 import sys
-from dataclasses import dataclass
-from pathlib import Path
 
 from mudprobe import corner, ngspice, raw
+from mudprobe.deck import (
+    FIXTURE,
+    RB_CURRENT,
+    BenchError,
+    check_bias_current,
+    check_input_offset,
+    deck_head,
+    settings_from,
+)
 
 CODES = tuple(range(8))
 UNTRIMMED_CODE = 4
 
-RB_CURRENT_A = 1e-6
-RB_TOLERANCE = 0.5
-IN_OFFSET_LIMIT_V = 1e-3
 TRIM_LEVEL_TOLERANCE = 0.1
 LEG_NODE = "v(xdut.xclamp.vg)"
 VDD_TOLERANCE_V = 1e-3
@@ -23,54 +26,7 @@ START_HZ = 0.01
 STOP_HZ = 10e3
 POINTS_PER_DECADE = 50
 
-FIXTURE = Path(__file__).resolve().parent.parent / "bench" / "fixture.spice"
-# The fixture's bias monitor copies the pb diode unit, so its current is the R_B current.
-RB_CURRENT = "@e.xmonitor.ecopy[i]"
 CHECK_MARK = "trim_check"
-
-VDD_PARAM_PATTERN = re.compile(r"^\s*\.param\b.*\bvdd\s*=", re.IGNORECASE | re.MULTILINE)
-
-
-class TrimError(Exception):
-    """A code whose simulation, operating point or corner cannot be trusted."""
-
-
-@dataclass(frozen=True)
-class Settings:
-    header: Path
-    netlist: Path
-    folder: Path
-    corner: str
-    vdd: float
-
-
-def settings_from(environ):
-    """Run settings from the SIGNOFF_ variables, with paths taken from the current folder."""
-    missing = [
-        name
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-        if not environ.get(name)
-    ]
-    if missing:
-        raise TrimError(f"environment lacks {', '.join(missing)}; signoff sets them")
-
-    header = Path(environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise TrimError(f"{path} does not exist")
-    try:
-        vdd = float(environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise TrimError(f"SIGNOFF_VDD holds '{environ['SIGNOFF_VDD']}', not a voltage") from None
-
-    return Settings(
-        header=header,
-        netlist=netlist,
-        folder=Path(environ["SIGNOFF_DIR"]).resolve(),
-        corner=environ.get("SIGNOFF_CORNER", ""),
-        vdd=vdd,
-    )
 
 
 # DECK
@@ -81,18 +37,6 @@ def deck_name(code):
 
 def deck_title(code):
     return f"mudprobe trim code {code}"
-
-
-def deck_head(title, settings):
-    """Title line, corner header and netlist of a deck, with the supply where the header lacks it."""
-    # The supply comes from the header when it sets vdd, so a corner's header and the
-    # deck never disagree; the operating-point check holds v(vdd) to SIGNOFF_VDD.
-    header_text = settings.header.read_text(errors="replace")
-    vdd_line = "" if VDD_PARAM_PATTERN.search(header_text) else f".param vdd={settings.vdd!r}\n"
-    return f"""* {title}
-.include "{settings.header}"
-.include "{settings.netlist}"
-{vdd_line}"""
 
 
 def deck_text(code, settings):
@@ -148,21 +92,7 @@ def printed_checks(output):
     try:
         return ngspice.printed_checks(output, CHECK_MARK)
     except ngspice.SimulationError as error:
-        raise TrimError(str(error)) from None
-
-
-def check_bias_current(current):
-    current = abs(current)
-    if abs(current - RB_CURRENT_A) > RB_TOLERANCE * RB_CURRENT_A:
-        raise TrimError(
-            f"R_B current is {current * 1e6:.3g} uA, off 1 uA by more than half "
-            "(operating point failed or bias dead)"
-        )
-
-
-def check_input_offset(offset):
-    if not abs(offset) <= IN_OFFSET_LIMIT_V:
-        raise TrimError(f"v(in) - vref is {offset * 1e3:.3g} mV, beyond 1 mV (clamp not holding in)")
+        raise BenchError(str(error)) from None
 
 
 def check_operating_point(code, checks, vdd):
@@ -170,11 +100,11 @@ def check_operating_point(code, checks, vdd):
     expected = ("rb_current", "in_offset", "supply", "trim0_level", "trim1_level", "trim2_level", "leg_top")
     missing = [name for name in expected if name not in checks]
     if missing:
-        raise TrimError(f"ngspice printed no {', '.join(missing)} from the operating point")
+        raise BenchError(f"ngspice printed no {', '.join(missing)} from the operating point")
 
     supply = checks["supply"]
     if abs(supply - vdd) > VDD_TOLERANCE_V:
-        raise TrimError(f"supply is {supply:.4g} V, not SIGNOFF_VDD = {vdd:g} V")
+        raise BenchError(f"supply is {supply:.4g} V, not SIGNOFF_VDD = {vdd:g} V")
 
     check_bias_current(checks["rb_current"])
     check_input_offset(checks["in_offset"])
@@ -183,7 +113,7 @@ def check_operating_point(code, checks, vdd):
         level = checks[f"trim{bit}_level"]
         wanted = vdd if code >> bit & 1 else 0.0
         if abs(level - wanted) > TRIM_LEVEL_TOLERANCE * vdd:
-            raise TrimError(f"trim{bit} sits at {level:.3g} V, not {wanted:g} V, so the code was not applied")
+            raise BenchError(f"trim{bit} sits at {level:.3g} V, not {wanted:g} V, so the code was not applied")
 
 
 # ONE CODE
@@ -208,33 +138,33 @@ def measure_code(code, settings, run=None, legs=None):
     try:
         output = run(deck, log)
     except ngspice.SimulationError as error:
-        raise TrimError(f"code {code}: {error}") from None
+        raise BenchError(f"code {code}: {error}") from None
 
     try:
         checks = printed_checks(output)
         check_operating_point(code, checks, settings.vdd)
-    except TrimError as error:
-        raise TrimError(f"code {code}: {error} (log {log})") from None
+    except BenchError as error:
+        raise BenchError(f"code {code}: {error} (log {log})") from None
     if legs is not None:
         legs[code] = checks["leg_top"]
 
     try:
         plot = raw.read_plot(raw_file)
         if plot.title.lstrip("* ").strip() != deck_title(code):
-            raise TrimError(f"raw file {raw_file} is from '{plot.title}', not this run")
+            raise BenchError(f"raw file {raw_file} is from '{plot.title}', not this run")
         frequency, response = corner.channel_response(plot)
         check_sweep(frequency)
         return corner.low_corner(frequency, response)
-    except (raw.RawFileError, corner.MeasureError, TrimError) as error:
-        raise TrimError(f"code {code}: {error}") from None
+    except (raw.RawFileError, corner.MeasureError, BenchError) as error:
+        raise BenchError(f"code {code}: {error}") from None
 
 
 def check_sweep(frequency):
     decades = math.log10(STOP_HZ / START_HZ)
     if frequency.size < decades * POINTS_PER_DECADE:
-        raise TrimError(f"sweep holds {frequency.size} points, fewer than {POINTS_PER_DECADE} a decade")
+        raise BenchError(f"sweep holds {frequency.size} points, fewer than {POINTS_PER_DECADE} a decade")
     if frequency[0] > START_HZ * 1.001 or frequency[-1] < STOP_HZ * 0.999:
-        raise TrimError(f"sweep runs {frequency[0]:g} to {frequency[-1]:g} Hz, short of {START_HZ:g} to {STOP_HZ:g} Hz")
+        raise BenchError(f"sweep runs {frequency[0]:g} to {frequency[-1]:g} Hz, short of {START_HZ:g} to {STOP_HZ:g} Hz")
 
 
 # SEARCH
@@ -247,7 +177,7 @@ def search(settings, run=None, legs=None):
     try:
         chosen = corner.pick_code(f_low)
     except corner.MeasureError as error:
-        raise TrimError(str(error)) from None
+        raise BenchError(str(error)) from None
     return chosen, f_low
 
 
@@ -270,7 +200,7 @@ def main(environ=None):
         settings = settings_from(environ)
         legs = {}
         chosen, f_low = search(settings, legs=legs)
-    except TrimError as error:
+    except BenchError as error:
         print(f"trim search failed{where}: {error}", file=sys.stderr)
         return 1
 

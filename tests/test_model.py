@@ -8,6 +8,7 @@ import pytest
 
 from conftest import ROOT, assert_failed, figures, run_module, run_without_signoff, signoff_environment
 from mudprobe import model, trim
+from mudprobe.deck import settings_from
 
 # The locked row model_gain holds gain_error_db to 0.3 dB.
 MODEL_GAIN_LIMIT_DB = 0.3
@@ -336,7 +337,7 @@ def test_command_writes_the_parameters(ideal_run):
 def test_model_half_a_db_off_fails_in_the_fixture(ideal_run, offset_db):
     folder, completed = ideal_run
     found = figures(completed.stdout)
-    settings = trim.settings_from(environment(folder))
+    settings = settings_from(environment(folder))
     card = (folder / "model_parameters.spice").read_text()
     values = dict(re.findall(r"(\w+)=(\S+)", card.splitlines()[-1]))
     parameters = model.Parameters(**{name: float(value) for name, value in values.items()})

@@ -220,6 +220,7 @@ def draw_channel(layout):
     _, box, _, y = divider.port("vss")
     horizontal(drawing, "met1", strap_x, box.left, y, width=SUPPLY_STUB)
     stack(drawing, strap_x, y, "met1", "met4")
+    drawing.pin("met4", 0, 0, SUPPLY_WIDTH, height)
     drawing.label("met4", "vss", strap_x, height / 2)
 
     # VDD
@@ -234,6 +235,7 @@ def draw_channel(layout):
     vertical(drawing, "met1", x, box.top, vdd_y, width=SUPPLY_STUB)
     horizontal(drawing, "met1", x, strap_x, vdd_y, width=SUPPLY_STUB)
     stack(drawing, strap_x, vdd_y, "met1", "met4")
+    drawing.pin("met4", width - SUPPLY_WIDTH, 0, width, height)
     drawing.label("met4", "vdd", strap_x, height / 2)
     return top
 

@@ -13,6 +13,7 @@ LAYER = {
     "polyres": (66, 13), "via4": (71, 44), "met5": (72, 20),
 }
 LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PIN = {"met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
 # RULES
 GRID = 0.005
@@ -88,6 +89,11 @@ class Drawing:
     def label(self, layer, text, x, y):
         index = self.layout.layer(*LABEL[layer])
         self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def pin(self, layer, x1, y1, x2, y2):
+        """Pin-purpose box, which Magic writes as the whole pin where vias split the metal under a label."""
+        index = self.layout.layer(*PIN[layer])
+        self.cell.shapes(index).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
 
     # CONTACTS
 

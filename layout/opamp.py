@@ -18,7 +18,7 @@ TAP = 0.45          # tap strip width
 TAP_SPACE = 0.4     # diffusion to tap strip
 BREAK = 0.4         # between diffusions in a row
 PAIR_W, PAIR_L = 12, 7
-MIRROR_W, MIRROR_L = 8, 20
+MIRROR_W, MIRROR_L = 16, 20
 SOURCE_W, SOURCE_L = 16, 2
 
 # Track heights above each row's diffusion bottom.
@@ -238,7 +238,7 @@ def draw_opamp(layout):
     via2(drawing, mim_x - 2.1, first_y)
     drawing.via(mim_x - 2.29, first_y + 0.71, mim_x - 1.91, first_y + 1.09, levels=("via3",))
     drawing.box("met4", mim_x - 2.6, first_y + 0.5, mim_x + 1.0, first_y + 1.3)
-    out_y = mirror_tracks[3]["out"]
+    out_y = mirror_tracks[1]["out"]
     drawing.box("met3", mim_x + side, out_y - 0.5, mim_x + side + 3.5, out_y + 0.5)
     via2(drawing, mim_x + side + 3.0, out_y)
 

@@ -44,8 +44,9 @@ build/lef/mudprobe.lef: build/gds/mudprobe.gds layout/lef.tcl
 sim: build
 	$(SIGNOFF) sim signoff/mudprobe.toml tran --corner tt | grep -E "gain_db|^row function_typical"
 
-# MEASUREMENT TESTS
-test: model
+# MEASUREMENT AND LAYOUT TESTS
+# The layout test reads the leaves' built GDS.
+test: model $(GDS)
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF OF EVERY CONFIGURATION

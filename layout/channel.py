@@ -97,8 +97,11 @@ def draw_channel(layout):
     top = drawing.cell
 
     # PLACEMENT
+    # The op-amp and the clamp share the x of inp, which stands far enough right for both
+    # outlines to clear the left channel.
     left = SUPPLY_WIDTH + CHANNEL
-    opamp = Leaf(top, opamp_cell, left, MARGIN)
+    reach = max(ports(cell)["inp"][2].x - cell.dbbox().left for cell in (opamp_cell, clamp_cell))
+    opamp = Leaf(top, opamp_cell, left + reach, MARGIN, align="inp")
     lower = opamp.outline.top
     row = lower + LOWER_GAP
 

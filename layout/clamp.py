@@ -1,5 +1,5 @@
 import devices
-from devices import IMPLANT_ENCLOSURE, Drawing, midpoint
+from devices import IMPLANT_ENCLOSURE, RING_SPACE, Drawing, midpoint
 
 # CLAMP FLOORPLAN
 UNIT_WIDTH = 8
@@ -143,7 +143,7 @@ def draw_clamp(layout):
     # SETTLE SWITCH
     # Beside the left tap column in the Mp well, drain on the chain's inp end.
     settle_x = left_tap[0] - CLAMP_TAP_GAP - 0.97
-    strips, gates, outline = drawing.mos(settle_x, row_y[1], SETTLE_WIDTH, SETTLE_LENGTH, "pfet_lvt")
+    strips, settle_gates, outline = drawing.mos(settle_x, row_y[1], SETTLE_WIDTH, SETTLE_LENGTH, "pfet_lvt")
     settle_input, settle_source = strips
     box("met1", settle_source[0], row_y[1] + 3, left_column[2], row_y[1] + 3.5)
     input_x = midpoint(settle_input)[0]
@@ -153,11 +153,9 @@ def draw_clamp(layout):
     pad(chain_start, track)
     box("met2", input_x, track - PAD / 2, chain_start, track + PAD / 2)
     drawing.label("met2", "inp", input_x, track)
-    drawing.label("met1", "settle_n", *midpoint(gates[0]))
-    drawing.label("met1", "vref", left_column[0] + 0.2, row_y[3])
 
     # N-WELL
-    drawing.box("nwell", settle_x - 0.6, strip_y[0][0] - 0.5, right_tap[1] + 0.5, strip_y[-1][1] + 0.5)
+    well = drawing.box("nwell", settle_x - 0.6, strip_y[0][0] - 0.5, right_tap[1] + 0.5, strip_y[-1][1] + 0.5)
 
     # NB LEGS
     # One row: switch0, trim0 leg of 12 and base leg of 4 sharing their vg strip,
@@ -185,18 +183,33 @@ def draw_clamp(layout):
     drawing.label("met1", "nb", *midpoint(first_gates[8]))
 
     # GUARD RING
+    # Its top side is the bottom side of the well's ring.
     ring_left = (nmos_x - CLAMP_TAP_GAP - CLAMP_TAP, nmos_x - CLAMP_TAP_GAP)
     ring_right = (nmos_right + CLAMP_TAP_GAP, nmos_right + CLAMP_TAP_GAP + CLAMP_TAP)
     ring_bottom = (nmos_y - CLAMP_TAP_GAP - CLAMP_TAP, nmos_y - CLAMP_TAP_GAP)
     ring_top = (nmos_y + LEG_WIDTH + 0.9, nmos_y + LEG_WIDTH + 0.9 + CLAMP_TAP)
-    for bottom, top in (ring_bottom, ring_top):
-        drawing.tap(ring_left[0], bottom, ring_right[1], top, well=False)
+    drawing.tap(ring_left[0], ring_bottom[0], ring_right[1], ring_bottom[1], well=False)
     for x1, x2 in (ring_left, ring_right):
         tap_column(x1, ring_bottom[0], x2, ring_top[1], well=False)
         drawing.contact_stack(x1 + 0.06, ring_bottom[1] + 0.2, x2 - 0.06, ring_top[0] - 0.2)
     for strip in (switch0[0], first[16], switch2[1]):
         box("met1", strip[0], ring_bottom[1] - 0.05, strip[2], nmos_y + 0.1)
     drawing.label("met1", "vss", ring_left[0] + 2, (ring_bottom[0] + ring_bottom[1]) / 2)
+
+    # SUBSTRATE RING
+    # A p-tap ring on vss around the vref well, on the guard ring's top side.
+    outer = drawing.ring(well[0] - RING_SPACE, ring_top[1], well[2] + RING_SPACE, well[3] + RING_SPACE, CLAMP_TAP)
+
+    # PORTS INSIDE THE RING
+    # settle_n and vref cross the ring's left side on met2, since its met1 closes the way, to
+    # pads outside it. The pads stand 0.5 um clear of the ring, so that a strap that ends past
+    # a pad's far edge by its half width still keeps the met1 spacing.
+    escape_x = outer[0] - 0.5 - PAD / 2
+    for name, x, y in (("settle_n", *midpoint(settle_gates[0])), ("vref", left_column[0] + 0.2, row_y[3])):
+        pad(x, y)
+        pad(escape_x, y)
+        box("met2", escape_x, y - PAD / 2, x, y + PAD / 2)
+        drawing.label("met1", name, escape_x, y)
 
     # TRIM PINS
     pin_y = ring_bottom[0] - 0.8

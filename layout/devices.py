@@ -29,6 +29,8 @@ LVT_ENCLOSURE = 0.18
 VIA = 0.15
 VIA_PITCH = 0.32
 VIA_ENCLOSURE = 0.085
+RING_SPACE = 0.3        # n-well to p-tap ring, over the kit's 0.13
+RING_CUT_GAP = 0.2      # a ring's side contacts stop short of its corners
 
 SOURCE_DRAIN = DIFF_ENCLOSURE + CONTACT + GATE_SPACE
 
@@ -175,6 +177,34 @@ class Drawing:
                  x2 + IMPLANT_ENCLOSURE, y2 + IMPLANT_ENCLOSURE)
         return self.contact_stack(x1 + DIFF_ENCLOSURE, y1 + DIFF_ENCLOSURE, x2 - DIFF_ENCLOSURE, y2 - DIFF_ENCLOSURE)
 
+    def ring(self, x1, y1, x2, y2, width, sides="lbrt"):
+        """A p-tap ring of the given width around the box (x1, y1, x2, y2), contacted to met1 along every side.
+
+        A side left out of `sides` (left, bottom, right, top) is a p-tap strip drawn elsewhere,
+        which the drawn sides overlap. Returns the ring's outer box.
+        """
+        outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+        spans = {"l": (outer[0], outer[1], x1, outer[3]), "b": (outer[0], outer[1], outer[2], y1),
+                 "r": (x2, outer[1], outer[2], outer[3]), "t": (outer[0], y2, outer[2], outer[3])}
+        for side in sides:
+            left, bottom, right, top = spans[side]
+            self.box("tap", left, bottom, right, top)
+            self.box("psdm", left - IMPLANT_ENCLOSURE, bottom - IMPLANT_ENCLOSURE,
+                     right + IMPLANT_ENCLOSURE, top + IMPLANT_ENCLOSURE)
+            self.box("li", left, bottom, right, top)
+            self.box("met1", left, bottom, right, top)
+
+            # Strips take the contacts at the corners, and columns stop short of them. A strip
+            # that meets another's column stops short too, so the two rows of cuts never crowd.
+            if side in "bt":
+                start = (left if "l" in sides else x1) + RING_CUT_GAP
+                end = (right if "r" in sides else x2) - RING_CUT_GAP
+                cuts = (start, bottom + DIFF_ENCLOSURE, end, top - DIFF_ENCLOSURE)
+            else:
+                cuts = (left + DIFF_ENCLOSURE, y1 + RING_CUT_GAP, right - DIFF_ENCLOSURE, y2 - RING_CUT_GAP)
+            self.cuts("licon", *cuts, CONTACT, CONTACT_PITCH)
+            self.cuts("mcon", *cuts, CONTACT, CONTACT_PITCH)
+        return outer
 
     def mim(self, x, y, w, l):
         """A MIM capacitor with its lower-left capm corner at (x, y); met4 top and met3 bottom boxes returned."""

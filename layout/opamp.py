@@ -1,5 +1,5 @@
 import devices
-from devices import IMPLANT_ENCLOSURE, Drawing, bus, midpoint, track, via1, via2, width
+from devices import IMPLANT_ENCLOSURE, RING_SPACE, Drawing, bus, midpoint, track, via1, via2, width
 
 # OP-AMP PATTERNS
 # A units drain into first with their gates on inp, B units into mirror with theirs on inn.
@@ -17,6 +17,7 @@ GAP = 1.7           # diffusion to diffusion across a tap strip
 TAP = 0.45          # tap strip width
 TAP_SPACE = 0.4     # diffusion to tap strip
 BREAK = 0.4         # between diffusions in a row
+WELL_OVER = 0.2     # n-well beyond its tap grid
 PAIR_W, PAIR_L = 12, 7
 MIRROR_W, MIRROR_L = 16, 20
 SOURCE_W, SOURCE_L = 16, 2
@@ -100,7 +101,7 @@ def draw_pair(drawing, x, y, pattern):
             tracks.append({net: bottom + height for net, height in PAIR_TRACK.items()})
     right = x + width(PAIR_L, gates)
     ring = tap_grid(drawing, x, right, [y + row * pitch for row in range(len(rows) + 1)], well=True)
-    drawing.box("nwell", ring[0] - 0.2, ring[1] - 0.2, ring[2] + 0.2, ring[3] + 0.2)
+    drawing.box("nwell", ring[0] - WELL_OVER, ring[1] - WELL_OVER, ring[2] + WELL_OVER, ring[3] + WELL_OVER)
     return right, tracks, ring
 
 
@@ -173,7 +174,7 @@ def draw_sources(drawing, x, y, pattern):
         tracks.append({net: bottom + SOURCE_TRACK[net] for net in sorted(used)})
     right = x + width(SOURCE_L, gates)
     ring = tap_grid(drawing, x, right, [y + row * pitch for row in range(len(pattern) + 1)], well=True)
-    drawing.box("nwell", ring[0] - 0.2, ring[1] - 0.2, ring[2] + 0.2, ring[3] + 0.2)
+    drawing.box("nwell", ring[0] - WELL_OVER, ring[1] - WELL_OVER, ring[2] + WELL_OVER, ring[3] + WELL_OVER)
     return right, tracks, ring
 
 
@@ -195,6 +196,15 @@ def draw_opamp(layout):
     source_x = pair_right + 3.5
     source_y = pair_ring[3] + TAP_SPACE - len(SOURCE_ROWS) * (SOURCE_W + GAP)
     source_right, source_tracks, source_ring = draw_sources(drawing, source_x, source_y, SOURCE_ROWS)
+
+    # SUBSTRATE RINGS
+    # A p-tap ring on vss around each well. The pair's closes on the NMOS array's top strip,
+    # and the load well's on the pair ring's right side, so all of them join the array's grid.
+    pair_well = [edge + grow * WELL_OVER for edge, grow in zip(pair_ring, (-1, -1, 1, 1))]
+    source_well = [edge + grow * WELL_OVER for edge, grow in zip(source_ring, (-1, -1, 1, 1))]
+    ring_top = max(pair_well[3], source_well[3]) + RING_SPACE
+    pair_outer = drawing.ring(pair_well[0] - RING_SPACE, mirror_ring[3], pair_well[2] + RING_SPACE, ring_top, TAP, sides="ltr")
+    drawing.ring(pair_outer[2], source_well[1] - RING_SPACE, source_well[2] + RING_SPACE, ring_top, TAP, sides="brt")
 
     # TRACKS AND BUSES
     # Every net leaves its rows on met2 and climbs to a vertical met3 bus beside the arrays.
@@ -245,7 +255,16 @@ def draw_opamp(layout):
     # PORTS
     for net in ("inp", "inn", "pb", "out"):
         drawing.label("met3", net, buses[net], top - 1.0)
-    drawing.label("met1", "vdd", (source_ring[0] + source_ring[2]) / 2, source_ring[3] - TAP / 2)
+
+    # vdd leaves the load well on met2 over the ring's top side, whose met1 closes the way,
+    # to a 0.6 um pad that keeps the met1 spacing above the ring.
+    vdd_x = (source_ring[0] + source_ring[2]) / 2
+    vdd_y = pair_outer[3] + 0.14 + 0.3
+    via1(drawing, vdd_x, source_ring[3] - TAP / 2)
+    drawing.box("met2", vdd_x - 0.16, source_ring[3] - TAP / 2, vdd_x + 0.16, vdd_y)
+    drawing.via(vdd_x - 0.3, vdd_y - 0.3, vdd_x + 0.3, vdd_y + 0.3)
+    drawing.label("met1", "vdd", vdd_x, vdd_y)
+
     drawing.label("met1", "vss", (mirror_ring[0] + mirror_ring[2]) / 2, mirror_ring[1] + TAP / 2)
     return drawing.cell
 

@@ -79,7 +79,11 @@ CROSSING_BENCHES := openloop trim stability startup ac noise psrr tran
 # One fenced block of a record, the command as typed and then what it printed.
 fenced = echo; echo '```'; echo "$$ $(1)"; cat $(2); echo '```'
 
-crossings: build
+# The crossing corners are written by their generator.
+sweeps/crossings.toml: sweeps/crossings.py
+	$(PYTHON) sweeps/crossings.py $@
+
+crossings: build sweeps/crossings.toml
 	@status=0; { \
 		echo "# Crossing corners"; echo; \
 		echo "Written by make crossings, which copies what each command below printed."; \

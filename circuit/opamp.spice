@@ -13,42 +13,43 @@ xtail3 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58
 xtail4 tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * INPUT PAIR
-* 16 lvt units of W=24 L=7 a device: 2688 um2 keeps the pair's offset sigma near 0.3 mV.
-* W/L of 55 holds Vsg near 0.55 V at ss_cold for the tail headroom, and L=7 keeps the first stage's gain.
-* Each device has its own well, tied to tail, so no body effect adds to Vsg.
-xpaira1 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira2 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira3 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira4 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira5 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira6 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira7 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira8 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira9 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira10 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira11 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira12 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira13 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira14 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira15 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpaira16 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 16 lvt units of W=48 L=7 a device, 5376 um2.
+* W/L of 110 holds the tail 0.15 V below vdd less its saturation voltage at sf, 0 C, 1.62 V with low
+* resistors, where this kit's lvt PMOS is slowest; W=24 left 0.119 V there. L=7 keeps the first stage's gain.
+* The pair's well is tied to tail, so no body effect adds to Vsg.
+xpaira1 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira2 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira3 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira4 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira5 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira6 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira7 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira8 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira9 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira10 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira11 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira12 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira13 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira14 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira15 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpaira16 first inp tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-xpairb1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb2 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb3 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb4 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb5 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb6 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb7 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb8 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb9 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb10 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb11 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb12 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb13 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb14 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb15 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpairb16 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=24 l=7 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpairb1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb2 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb3 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb4 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb5 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb6 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb7 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb8 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb9 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb10 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb11 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb12 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb13 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb14 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb15 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpairb16 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * MIRROR LOAD
 * Each leg is two W=16 L=20 units in series, an L of 40 that the kit's 20 um bins do not offer.

@@ -18,7 +18,7 @@ TAP = 0.45          # tap strip width
 TAP_SPACE = 0.4     # diffusion to tap strip
 BREAK = 0.4         # between diffusions in a row
 WELL_OVER = 0.2     # n-well beyond its tap grid
-PAIR_W, PAIR_L = 12, 7
+PAIR_W, PAIR_L = 24, 7
 MIRROR_W, MIRROR_L = 16, 20
 SOURCE_W, SOURCE_L = 16, 2
 

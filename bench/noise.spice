@@ -8,9 +8,11 @@ vreference vref_source vss {vdd/2}
 vsignal sig vss dc 0 ac 1
 vsettle settle_source vss {vdd}
 
-.save @e.xmonitor.ecopy[i] v(in) v(vref) v(sample) v(sig) inoise_total onoise_total
+* Save all, since only all keeps each device's noise and extraction renumbers the devices.
+.save all @e.xmonitor.ecopy[i]
 
 .control
+set filetype=binary
 
 * OPERATING POINT CHECK
 * An invalid point moves the check frequency out of the sweep, so the check measure
@@ -23,12 +25,28 @@ let reference_hz = 1e3 + 1e12*(1 - valid)
 set reference = $&reference_hz
 echo "rb current $&rb_current A, input error $&input_error V"
 
+* SUPPLY CURRENT
+* From the channel's own supply, since the bias monitor draws from a copy of vdd.
+let supply_current = -i(vsupply)
+echo "supply current $&supply_current A"
+write noise.raw valid supply_current
+
 * NOISE REFERRED TO THE ELECTRODE
 * inoise_total is in volts rms, as a 1 Mohm divider run on this ngspice showed.
-noise v(sample) vsignal dec 50 300 7.5k
+* The sweep's last point is 7.2 kHz, the last step of 50 a decade below 7.5 kHz, so
+* in_uvrms and the post script's shares cover 300 Hz to 7.2 kHz.
+noise v(sample) vsignal dec 50 300 7.5k 1
 setplot noise2
 set input_total = $&inoise_total
 set output_total = $&onoise_total
+
+* EACH DEVICE'S NOISE
+* With a points-per-summary, ngspice integrates each device's noise referred to the electrode
+* into this plot. Write this plot alone, because every device's spectrum would make the raw
+* file four times as large.
+set appendwrite
+write noise.raw all
+unset appendwrite
 
 * CHECK
 ac lin 3 900 1.1k

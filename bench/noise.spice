@@ -33,9 +33,9 @@ write noise.raw valid supply_current
 
 * NOISE REFERRED TO THE ELECTRODE
 * inoise_total is in volts rms, as a 1 Mohm divider run on this ngspice showed.
-* The sweep's last point is 7.2 kHz, the last step of 50 a decade below 7.5 kHz, so
-* in_uvrms and the post script's shares cover 300 Hz to 7.2 kHz.
-noise v(sample) vsignal dec 50 300 7.5k 1
+* A sweep of 50 a decade from 300 Hz has no point at 7.5 kHz, so it runs on to its first
+* step above, 7.54 kHz, and in_uvrms and the shares cover the whole band and 0.5% more.
+noise v(sample) vsignal dec 50 300 7.6k 1
 setplot noise2
 set input_total = $&inoise_total
 set output_total = $&onoise_total

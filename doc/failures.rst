@@ -195,3 +195,35 @@ Stand-in clamp without a settle switch
 
 The model bench's new block run with settle_n low reads the settle switch's conductance, and the single-pole stand-in cells of the measurement tests had no switch, so the run found none and failed. The stand-in clamp in tests/cases/ideal_cells_pole.spice now has a 5 kohm switch that opens with settle_n high.
 
+
+Open-loop gain at fs, 70 C and 1.62 V
+-------------------------------------
+
+The crossings at fs, 70 C and 1.62 V were added to the list after the first whole drawn run. There the op-amp's open-loop gain on the schematic fell to 78.3 dB, and to 76.9 dB with the passives low, against the 80 dB row (openloop bench). The kit's fs corner makes the lvt pair fast and the NMOS slow. The pair's Vsg fell to about 0.22 V, so the tail sat low, while the slow mirror diode sat high. The pair kept only 0.25 V across source and drain, its output resistance fell, and the first stage gave 43.3 dB against 48.4 dB at tt. We made three attempts on the schematic, each run at the twelve corners of the crossing list of that time.
+
+- lvt NMOS for the mirror, load and driver units lowered the diode's voltage, but the gain reached only 79.6 dB at fs, 70 C, 1.62 V with low passives and 79.3 dB at ss_cold with low passives.
+- Twenty driver legs in place of fourteen raised the second stage's gain by its current, but the worst crossing stayed at 79.4 dB, for 6 uA more.
+- NMOS units of W = 16 um in place of W = 8 um, at the same L = 20 um, lowered the diode's voltage at the same current. Every crossing then gave 82.35 dB or more. W = 12 um gave only 80.7 dB.
+
+The op-amp keeps the W = 16 um units. On the schematic at tt, ss_cold and ff_hot, the noise rose from 3.43, 3.55 and 3.35 uVrms to 3.54, 3.65 and 3.48 uVrms, and the phase margin stayed at 96 degrees. The op-amp grew from 23918 to 31965 um2.
+
+MIM plate off its track after the mirror grew
+---------------------------------------------
+
+With the W = 16 um mirror units, LVS of the op-amp found the Miller capacitor's lower plate on a net of its own. Its connector to out was drawn at the out track of the fourth mirror row, which the taller rows moved above the 38 um plate, so the connector no longer met it. The connector now takes the out track of the second row, which lies beside the plate.
+
+Tail headroom at sf, 0 C and 1.62 V
+-----------------------------------
+
+Before closing the corners we ran the openloop and tran benches at every process with both ends of supply and temperature. On the extracted channel the tran bench gave 0.132 V of tail headroom at sf, 0 C and 1.62 V, under the project's 0.15 V row, and the openloop bench on the schematic gave 0.119 V there with the passives low. The kit's lvt PMOS is slowest at sf, where the pair's Vsg was 0.61 V against 0.55 V at ss_cold, and low resistors raise the bias current by 18% more. sf at 0 C and 1.62 V missed the row at all three passive corners (0.119, 0.132 and 0.142 V), and every other corner kept 0.17 V or more. We made three attempts on the schematic, run at sixty corners (five processes, both ends of supply and temperature, three passive corners).
+
+- Pair units of W = 48 um and L = 7 um gave 0.155 V at worst and kept 81.3 dB of open-loop gain.
+- Pair units of W = 72 um and L = 7 um gave 0.175 V, but the open-loop gain fell to 80.5 dB at fs, 70 C and 1.62 V with low passives.
+- Pair units of W = 48 um and L = 5 um gave 0.177 V, but the open-loop gain fell to 77.9 dB there.
+
+The pair is now 16 units of W = 48 um and L = 7 um a side. On the schematic at tt, ss_cold and ff_hot, the noise fell to 3.34, 3.48 and 3.23 uVrms, the high corner rose to 13.6 kHz at ss_cold, and the gain at 1 kHz moved by 0.002 dB. The op-amp grew to 44285 um2 (`signoff run signoff/opamp.toml`).
+
+Noise band short of 7.5 kHz
+---------------------------
+
+The noise bench swept 50 points a decade from 300 Hz with 7.5 kHz as its stop. ngspice ends such a sweep at its last point below the stop, 7.2 kHz, so in_uvrms left out the top 300 Hz of the band. The sweep's stop is now 7.6 kHz, and its last point, 7.54 kHz, takes in the whole band and 0.5% more. At tt on the extracted channel the noise rose from 3.32 to 3.39 uVrms (`signoff sim signoff/mudprobe.toml noise --corner tt`).

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 OPENVAF ?= openvaf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model sim test signoff check crossings gain-mismatch trim-mismatch array characterisation plots clean
+.PHONY: all build model sim test signoff check crossings tiling gain-mismatch trim-mismatch array characterisation plots clean
 
 all: build
 
@@ -168,6 +168,40 @@ array: build
 		done; \
 		echo; echo "Worst crosstalk into the other channels, from the model: $${worst:-not found}."; \
 	} > runs/array.md; exit $$status
+
+# Two macros in each tiling that the README allows, checked with the kit's KLayout deck.
+# The record keeps the end of each log, and its last line counts the rules and errors of
+# each report. A missing report, or one with no rule in it, fails the target.
+TILINGS := column column_flipped row
+KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+TILING_DRC = cd build/tiling && klayout -b -r $(KLAYOUT_DRC) -rd input=$(1).gds -rd report=$(1).lyrdb -rd top_cell=tiling -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1
+
+tiling: build
+	@mkdir -p build/tiling; status=0; \
+	(cd layout && $(PYTHON) tiling.py ../build/gds ../build/tiling) > build/tiling/joins.txt 2>&1 || status=1; \
+	for tiling in $(TILINGS); do \
+		rm -f build/tiling/$$tiling.lyrdb; \
+		($(call TILING_DRC,$$tiling)) > build/tiling/$$tiling.log 2>&1 || status=1; \
+		tail -n 12 build/tiling/$$tiling.log > build/tiling/$$tiling.tail; \
+	done; \
+	counts=$$(for tiling in $(TILINGS); do \
+		rules=$$(grep -c '<category>' build/tiling/$$tiling.lyrdb 2>/dev/null); \
+		errors=$$(grep -c '<item>' build/tiling/$$tiling.lyrdb 2>/dev/null); \
+		echo "$$tiling $${rules:-no} rules $${errors:-no} errors"; \
+	done | paste -s -d, | sed 's/,/, /g'); \
+	for tiling in $(TILINGS); do \
+		[ "$$(grep -c '<category>' build/tiling/$$tiling.lyrdb 2>/dev/null)" -gt 0 ] 2>/dev/null || status=1; \
+	done; \
+	{ \
+		echo "# Tiling"; echo; \
+		echo "Written by make tiling, which copies what the first command printed and the last 12 lines of each deck's log."; \
+		$(call fenced,cd layout && $(PYTHON) tiling.py ../build/gds ../build/tiling,build/tiling/joins.txt); \
+		for tiling in $(TILINGS); do \
+			echo; echo "## $$tiling"; \
+			$(call fenced,$(call TILING_DRC,$$tiling),build/tiling/$$tiling.tail); \
+		done; \
+		echo; echo "Rules and errors in each report of the kit's KLayout deck: $$counts."; \
+	} > runs/tiling.md; exit $$status
 
 # Distortion, recovery and noise efficiency at the three corners. The noise efficiency
 # factor is computed from the noise bench's input noise and the tran bench's power.

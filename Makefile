@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 OPENVAF ?= openvaf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model sim test signoff check crossings tiling gain-mismatch trim-mismatch array characterisation plots clean
+.PHONY: all build model sim test signoff check crossings tiling gain-mismatch trim-mismatch array characterisation op-check plots clean
 
 all: build
 
@@ -223,6 +223,66 @@ characterisation: build
 		echo; echo "## Noise efficiency factor"; \
 		$(call fenced,$(PYTHON) -m mudprobe.characterise nef build/logs/characterisation_noise.txt build/logs/characterisation_tran.txt,build/logs/characterisation_nef.txt); \
 	} > runs/characterisation.md; exit $$status
+
+# The operating-point check of the ac bench, on two copies of the project under
+# build/op_check/, each with deliberate test bugs from tests/cases/. A copy's run that the
+# check voids is an outcome, so the target fails only where a copy could not be built or
+# run, or where what it printed cannot be read.
+OP_CHECK_COPIES := dead_nodesets long_rb
+OP_CHECK_PATCHES_dead_nodesets := tests/cases/fault_no_startup.patch tests/cases/fault_dead_nodesets.patch
+OP_CHECK_PATCHES_long_rb := tests/cases/fault_long_rb.patch
+OP_CHECK_NUMBER_dead_nodesets := 1
+OP_CHECK_NUMBER_long_rb := 2
+OP_CHECK_TITLE_dead_nodesets := the bias without its start-up injector, nodesets at the dead state
+OP_CHECK_TITLE_long_rb := the start-up injector kept, R_B units three times as long
+
+# One command of a transcript, as typed and then what it printed.
+op_step = echo '$$ $(1)'; $(1) 2>&1
+
+# The outcome of one copy from its transcript, or nothing where it cannot be read. An R_B
+# current under 10 nA counts as the dead state. A run counts as voided only where both rows
+# went unmeasured and the gain measure failed at the moved frequency of 1e12 Hz.
+op_outcome = awk -v copy=$(OP_CHECK_NUMBER_$(1)) ' \
+	/^rb current / { current = $$3 + 0; found = 1 } \
+	/^ac tt: gain_db=[0-9.e+-]+, f_high_hz=[0-9.e+-]+$$/ { split($$0, field, /[=,] */); judged = "gain_db " field[2] " dB and f_high_hz " field[4] " Hz" } \
+	/^row gain_1k, not measured/ { unmeasured++ } \
+	/^row f_high, not measured/ { unmeasured++ } \
+	/meas ac gain_db find gain at=1E\+12 failed/ { moved = 1 } \
+	END { \
+		if (!found) exit; \
+		state = current < 1e-8 ? "dead" : "conducting"; \
+		if (judged != "") result = "the ac bench judged the run, with " judged; \
+		else if (unmeasured == 2 && moved) result = "the ac bench voided the run, leaving gain_1k and f_high not measured"; \
+		else exit; \
+		printf "In copy %s the operating point found the %s state with %.3f uA of R_B current, and %s.", copy, state, 1e6 * current, result \
+	}' build/op_check/$(1).txt
+
+op-check:
+	@mkdir -p build/op_check; status=0; \
+	$(foreach copy,$(OP_CHECK_COPIES), \
+		( \
+			$(call op_step,rm -rf build/op_check/$(copy)) || exit 1; \
+			$(call op_step,mkdir -p build/op_check/$(copy)) || exit 1; \
+			$(call op_step,git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t build/op_check/$(copy)) || exit 1; \
+			echo '$$ cd build/op_check/$(copy)'; cd build/op_check/$(copy) || exit 1; \
+			$(foreach patch,$(OP_CHECK_PATCHES_$(copy)),$(call op_step,patch -p1 < ../../../$(patch)) || exit 1;) \
+			$(call op_step,NO_COLOR=1 $(MAKE) --no-print-directory build) || exit 1; \
+			$(call op_step,$(SIGNOFF) sim signoff/mudprobe.toml ac --corner tt -j 2); \
+			$(call op_step,grep -iE "^rb current|stepping|transient op|failed!" build/signoff/mudprobe.sim.ac/spec/ac/tt/run.log); \
+			exit 0 \
+		) > build/op_check/$(copy).txt 2>&1 || status=1; \
+		outcome_$(copy)=$$($(call op_outcome,$(copy))); \
+		[ -n "$$outcome_$(copy)" ] || { status=1; outcome_$(copy)="What copy $(OP_CHECK_NUMBER_$(copy)) printed could not be read."; }; \
+	) \
+	{ \
+		echo "# Operating-point check of the ac bench"; echo; \
+		echo "Written by make op-check, which copies what each command below printed."; echo; \
+		echo "Each copy of the project under build/op_check/ takes deliberate test bugs from tests/cases/, is built, and runs the ac bench at tt on the extracted netlists. The bench reads the R_B current from the bias monitor and the distance of \`in\` from vref at the operating point. It moves its measuring frequency out of the sweep, and so voids the run, when the current is off by more than half or \`in\` is more than 1 mV from vref."; \
+		$(foreach copy,$(OP_CHECK_COPIES), \
+			echo; echo "## Copy $(OP_CHECK_NUMBER_$(copy)), $(OP_CHECK_TITLE_$(copy))"; \
+			echo; echo '```'; cat build/op_check/$(copy).txt; echo '```';) \
+		echo; echo "$(foreach copy,$(OP_CHECK_COPIES),$$outcome_$(copy))"; \
+	} > runs/op_check.md; exit $$status
 
 clean:
 	rm -rf build

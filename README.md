@@ -130,6 +130,8 @@ Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
 
 `make array` runs the model's 16-channel example on a card of the model bench at tt for reference source resistances of 1, 10 and 100 ohm, and records it in runs/array.md. The worst crosstalk between channels is -74.0, -54.2 and -36.3 dB, from the model.
 
+`make op-check` builds two copies of the project under build/op_check/ with deliberate bias faults from tests/cases/ and runs the ac bench at tt on each one's extracted netlists, recording in runs/op_check.md that a bias without its start-up injector and with nodesets at the dead state still found the conducting state (1.033 uA of R_B current) and was judged, while R_B units three times as long gave 0.401 uA and a voided run.
+
 None of these targets runs in CI. signoff/pending, the list of open items that CI prints, holds one project row, mudprobe_lfp, for the chopper-stabilised variant that the specification announces and that is not built yet.
 
 doc/datasheet.md gives the results at each corner, the trim procedure, the error budget, the areas and pins, the recovery times, distortion and noise efficiency, and the model's parameters.
@@ -165,6 +167,7 @@ The channel has no logic. The trim and settle pins are static levels driven from
 | `make trim-mismatch` | runs 30 mismatch samples of the trim search at ss_cold and ff_hot and writes runs/trim_mismatch.md (outside CI) |
 | `make characterisation` | runs distortion, recovery, noise and power at the three corners and writes runs/characterisation.md (outside CI) |
 | `make array` | runs the model's 16-channel example and writes runs/array.md (outside CI) |
+| `make op-check` | builds two copies of the project with deliberate bias faults under build/op_check/, runs the ac bench at tt in each and writes runs/op_check.md (outside CI) |
 | `.ci/run` | installs what CI uses and runs `make check` |
 
 The benches are plain ngspice decks in bench/, one for each row of the limits, sharing bench/fixture.spice. They read the bias current from a copy of the bias's pb diode unit (bench/monitor.spice), because extraction renumbers the bias's own resistors. The trim search is a Python command (`python3 -m mudprobe.trim`) that simulates every code and picks the one whose low corner lies nearest 3.2 Hz on a log scale. doc/design_review.rst keeps the review of the plan, and doc/failures.rst the design failures met so far.

@@ -226,4 +226,4 @@ The pair is now 16 units of W = 48 um and L = 7 um a side. On the schematic at t
 Noise band short of 7.5 kHz
 ---------------------------
 
-The noise bench swept 50 points a decade from 300 Hz with 7.5 kHz as its stop. ngspice ends such a sweep at its last point below the stop, 7.2 kHz, so in_uvrms left out the top 300 Hz of the band. The sweep's stop is now 7.6 kHz, and its last point, 7.54 kHz, takes in the whole band and 0.5% more. At tt on the extracted channel the noise rose from 3.32 to 3.39 uVrms (`signoff sim signoff/mudprobe.toml noise --corner tt`).
+The noise bench and the model bench's channel runs swept 50 points a decade from 300 Hz with 7.5 kHz as the stop. ngspice ends such a sweep at its last point below the stop, 7.2 kHz, so in_uvrms and the model bench's noise figures left out the top 300 Hz of the band. Both sweeps now stop at 7.6 kHz, and their last point, 7.54 kHz, takes in the whole band and 0.5% more. At tt on the extracted channel the noise rose from 3.32 to 3.39 uVrms (`signoff sim signoff/mudprobe.toml noise --corner tt`).

@@ -39,8 +39,12 @@ CLAMP_DC_HZ = 0.1
 NOISE_START_HZ = 1.0
 NOISE_STOP_HZ = 10e3
 FLICKER_SLOPES = np.round(np.arange(0.5, 1.501, 0.01), 2)
+
+# The recording band's noise sweep. At 50 points a decade from 300 Hz there is no point at
+# 7.5 kHz and ngspice ends below its stop, so it stops at 7.6 kHz, whose last point of
+# 7.54 kHz takes in the whole band.
 BAND_START_HZ = 300.0
-BAND_STOP_HZ = 7.5e3
+NOISE_SWEEP_STOP_HZ = 7.6e3
 
 TRIM_AGREEMENT = 0.01
 
@@ -528,7 +532,7 @@ ac dec 50 0.01 10meg
 write channel_{kind}_response.raw v(sample) v(sig)
 
 * NOISE REFERRED TO THE ELECTRODE
-noise v(sample) vsignal dec 50 {BAND_START_HZ:g} {BAND_STOP_HZ:g}
+noise v(sample) vsignal dec 50 {BAND_START_HZ:g} {NOISE_SWEEP_STOP_HZ:g}
 setplot noise1
 write channel_{kind}_noise.raw inoise_spectrum
 setplot noise2

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed against the specification before the first circuit, and a second reading of the plan added two cases. Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every finding is now delivered, by the test or run in its row.
+The plan of the channel was reviewed against the specification before the first circuit, and a second reading of the plan added two cases. Reviews of the landed channel and of the drawn channel added more. Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every finding is now delivered, by the test or run in its row, and case 6 says what its record can and cannot show.
 
 Findings of the plan's review
 -----------------------------
@@ -19,8 +19,8 @@ Findings of the plan's review
    * - 1
      - A pfet_01v8 input pair needs its source near 1.7 V at ss_cold with the gates at 0.81 V, so the tail leaves saturation.
      - serious
-     - The pair is pfet_01v8_lvt in wells tied to the tail, 16 units of W = 24 um and L = 7 um a side, 4 uA of tail from W = 16 um pb units.
-     - tran prints headroom_v and the project row tail_headroom holds it at 0.15 V or more at every corner; the openloop bench prints it for the op-amp alone; gain_1k and f_high run at ss_cold. make crossings runs the openloop, tran and six other benches at the six crossings (runs/crossings.md, extracted op-amp and clamp).
+     - The pair is pfet_01v8_lvt in a well tied to the tail, 16 units of W = 48 um and L = 7 um a side, 4 uA of tail from W = 16 um pb units.
+     - tran prints headroom_v and the project row tail_headroom holds it at 0.15 V or more at every corner; the openloop bench prints it for the op-amp alone; gain_1k and f_high run at ss_cold. make crossings runs the openloop, tran and six other benches at 63 corners, every process at both ends of supply and temperature with three passive corners (runs/crossings.md, all four cells extracted).
      - delivered
    * - 2
      - A pfet_01v8 replica under vref leaves the nb legs no headroom at ss_cold, so the code no longer sets R_p.
@@ -50,25 +50,25 @@ Findings of the plan's review
      - A failed operating point silently becomes a short transient, so AC figures can come from a dead channel.
      - moderate
      - The fixture sets nodesets for pb, nb, in and out. Every deck that starts from an operating point moves its measuring frequency or time out of range when the R_B current is off by more than half or in is more than 1 mV from vref. The trim command checks the same and exits non-zero.
-     - A recorded pair of ac runs on copies of the project (runs/op_check.md), made before the benches read the R_B current from the pb copy of bench/monitor.spice and not run again since; the trim tests plant a dead bias and a clamp pulled off vref, and the model tests a dead bias, through stand-in cells whose monitor copy reads the stand-in's R_B current, in every CI run.
-     - delivered
+     - `make op-check` (runs/op_check.md) runs the ac bench at tt on two extracted copies. The copy without the start-up injector and with nodesets at the dead state still finds the conducting state at the operating point (1.03 uA of R_B current), as it also did at ss_cold and ff_hot in a run of the same copy outside the record (0.82 and 1.37 uA), so a dead channel never reaches the bench to be voided. The copy with R_B three times as long runs at 0.40 uA and the bench voids its run. The trim tests plant a dead bias and a clamp pulled off vref, and the model tests a dead bias, through stand-in cells whose monitor copy reads the stand-in's R_B current, in every CI run.
+     - delivered, without a dead operating point to show
    * - 7
      - A model error printed with its sign passes the dB row, and a model at code 4 misses the trimmed corner.
      - moderate
      - gain_error_db is a magnitude, and the model takes the clamp at the code that the trim search picks.
-     - tests/test_model.py runs the model 0.5 dB high and 0.5 dB low in the fixture and both exceed the row's 0.3 dB. The model bench runs the trim search, takes R_p at the picked code, prints the search's trim_f_low_hz beside the model's and the transistors' f_low, and fails when the transistors' f_low at that code differs from the search's by more than 1%. In `signoff run signoff/mudprobe.toml` (extracted op-amp and clamp) the model's f_low lies within 0.01% of the transistors' at every corner.
+     - tests/test_model.py runs the model 0.5 dB high and 0.5 dB low in the fixture and both exceed the row's 0.3 dB. The model bench runs the trim search, takes R_p at the picked code, prints the search's trim_f_low_hz beside the model's and the transistors' f_low, and fails when the transistors' f_low at that code differs from the search's by more than 1%. In `signoff run signoff/mudprobe.toml` (all four cells extracted) the model's f_low lies within 0.01% of the transistors' at every corner.
      - delivered
    * - 8
      - One narrow R1 unit costs about 0.55 dB of gain at 3 sigma.
      - moderate
      - The divider is 100 res_high_po units of W = 1.41 um and L = 20 um.
-     - make gain-mismatch, 300 samples of the ac bench at tt, 3 sigma of gain within 0.45 dB. It gave 0.121 dB with the extracted op-amp and clamp (runs/gain_mismatch.md).
+     - make gain-mismatch, 300 samples of the ac bench at tt, 3 sigma of gain within 0.45 dB. It gave 0.104 dB with all four cells extracted (runs/gain_mismatch.md).
      - delivered
    * - 9
      - The loop-gain share of the gain budget needed 93 dB of open-loop gain.
      - minor
      - The budget carries 0.09 dB with A0 of 80 dB or more at every corner.
-     - The openloop bench prints a0_db at every corner, and the model bench's open-loop block run gives a0 of 82.4 dB or more (`signoff run signoff/mudprobe.toml`, extracted op-amp). In the error budget of the datasheet the loop gain costs 0.061 to 0.065 dB.
+     - The openloop bench prints a0_db at every corner, and the model bench's open-loop block run gives a0 of 83.35 dB or more (`signoff run signoff/mudprobe.toml`, all four cells extracted). In the error budget of the datasheet the loop gain costs 0.052 to 0.059 dB. `make crossings` gives 81.3 dB at worst over 63 corners.
      - delivered
    * - 10
      - The supply-rejection rows hold only for a quiet reference, since vref reaches the input one to one.
@@ -100,7 +100,7 @@ Cases of the second reading
      - A model that holds the electrode's 1 nF inside it doubles the low corner once the system bench adds its own electrode.
      - moderate
      - The model has the channel's analog ports with R_p and C_in from in to vref and no electrode capacitor. It runs in the same electrode fixture and its low corner is compared with the transistors'.
-     - The model bench runs model/mudprobe.va and the transistors in the same electrode fixture. In `signoff run signoff/mudprobe.toml` (extracted op-amp and clamp) their low corners agree within 0.01% and their gains within 0.001 dB at every corner.
+     - The model bench runs model/mudprobe.va and the transistors in the same electrode fixture. In `signoff run signoff/mudprobe.toml` (all four cells extracted) their low corners agree within 0.01% and their gains within 0.001 dB at every corner.
      - delivered
 
 Review of the landed channel
@@ -155,24 +155,138 @@ A review of the landed channel measured it at tt, ss_cold and ff_hot and found t
      - .ci/run on a fresh clone with an empty HOME.
      - delivered
 
+Review of the drawn channel
+---------------------------
+
+A review of the drawn channel measured its layout and abstract, ran the crossings that the specification's ranges allow, and compared every figure of the README and the datasheet with its run. Each case below is repaired, and its row names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 19
+     - Neither n-well of the op-amp (the pair's on tail, the load sources' on vdd) nor the clamp's well on vref lay inside a closed p-tap ring. A vss tap lay within 3 um of only 32% of the pair well's edge and 23% of the clamp well's, so substrate current from the ADC's switching logic reached the wells through their junction capacitance.
+     - moderate
+     - Drawing.ring in layout/devices.py draws a closed p-tap ring on vss, contacted to met1 along its whole length, around each of the three wells. The rings share sides with the NMOS arrays' tap grids and join the macro's vss strap.
+     - tests/test_layout.py, in every CI run, finds each n-well of the built op-amp and clamp inside a hole of the merged p-tap, traces the ring to the vss label, and fails on a copy with a piece of a ring cut out. `signoff run` of signoff/opamp.toml, clamp.toml and channel.toml passes DRC and LVS with the rings.
+     - delivered
+   * - 20
+     - The LEF gave vss and vdd as pins on part of their straps only (y = 147.5 to 272.2 um and 147.5 to 223.6 um of 313 um) and the rest as obstruction, with no USE, no DIRECTION and no SYMMETRY. Two macros abutted side by side shorted one's vdd to the other's vss and its out to the other's in.
+     - serious
+     - layout/channel.py draws met4 pin shapes over the full length of both straps, and layout/lef.tcl has Magic write USE POWER and USE GROUND, each signal pin's direction and SYMMETRY X. The README and the datasheet say that channels stack in a column at the macro's height and stand side by side only 0.3 um or more apart.
+     - The lef check of `signoff run signoff/channel.toml` on build/lef/mudprobe.lef, whose vss and vdd pins run from 0 to 435.405 um. `make tiling` (runs/tiling.md) finds 0 errors with the kit's KLayout deck for two macros stacked upright, stacked flipped and side by side 0.3 um apart, and only vdd and vss joined in a column.
+     - delivered
+   * - 21
+     - The model bench took the deck head, the corner settings, the fixture's name, the bias monitor's current and the operating-point checks from the trim search, so the LFP benches would have climbed into it as well.
+     - minor
+     - mudprobe/deck.py holds them, beside mudprobe/ngspice.py, and the trim search and the model bench import it. mudprobe/model.py imports only the search itself from the trim search.
+     - tests/test_deck.py, and the trim and model tests, in every CI run. The whole run's trim and model figures did not change with the move.
+     - delivered
+   * - 22
+     - The datasheet's noise budget and noise efficiency factor came from hand estimates and a fit, and did not split the op-amp's share between its devices.
+     - minor
+     - The noise bench runs .noise with a points-per-summary and mudprobe/noise.py, its post script, prints each cell's share, the op-amp's shares by device type, its NMOS's thermal and flicker parts, the channel's own supply current and the noise efficiency factor. It fails when the shares do not add up to in_uvrms.
+     - The noise bench at every corner of the whole run, whose figures the datasheet's noise table quotes; tests/test_noise.py, in every CI run.
+     - delivered
+   * - 23
+     - The crossing and gain mismatch records predated the drawn bias and divider, and the operating-point record predated the bias monitor and showed no commands.
+     - minor
+     - `make crossings`, `make gain-mismatch` and the new `make op-check` were run again on the drawn channel, and the README and datasheet quote them.
+     - runs/crossings.md, runs/gain_mismatch.md and runs/op_check.md, all four cells extracted.
+     - delivered
+   * - 24
+     - At fs, 70 C and 1.62 V, which the crossing list lacked, the op-amp's open-loop gain was 78.3 dB, and 76.9 dB with the passives low, against the project's 80 dB row, because the pair kept only 0.25 V across source and drain.
+     - moderate
+     - The NMOS mirror, load and driver units are W = 16 um in place of W = 8 um, which lowers the mirror's voltage (doc/failures.rst gives the three attempts).
+     - `make crossings` at 63 corners, open_loop_gain 81.31 dB at worst, at fs, 70 C, 1.62 V with the passives low (runs/crossings.md, extracted).
+     - delivered
+   * - 25
+     - With every process run at both ends of supply and temperature, the tail headroom at sf, 0 C and 1.62 V was 0.132 V on the extracted channel, under the project's 0.15 V row, and 0.119 V with the passives low on the schematic.
+     - moderate
+     - The input pair's units are W = 48 um in place of W = 24 um, at the same L = 7 um, which lowers the pair's Vsg (doc/failures.rst gives the three attempts).
+     - `make crossings` at 63 corners, tail_headroom 0.156 V at worst, at sf, 0 C, 1.62 V with the passives low (runs/crossings.md, extracted).
+     - delivered
+   * - 26
+     - The noise bench's sweep ended at 7.2 kHz, its last point below the 7.5 kHz stop, so in_uvrms left out the top of the band. The model bench's channel noise did the same.
+     - minor
+     - Both sweeps stop at 7.6 kHz, whose last point of 7.54 kHz takes in the whole band.
+     - The noise row of the whole run, and the model bench's noise figures.
+     - delivered
+   * - 27
+     - The README and the datasheet said that the vdd and vss pins span the macro's whole height, which the straps did and the LEF pins did not.
+     - minor
+     - The LEF pins now span the straps (case 20), and both documents give each pin's extent and use from the built LEF.
+     - Read against build/lef/mudprobe.lef.
+     - delivered
+   * - 28
+     - The datasheet credited the op-amp's lowest stable closed-loop gain and the follower's phase margin to the op-amp's cell run, but quoted the whole run's openloop bench.
+     - minor
+     - The datasheet quotes the cell run's openloop logs for both figures, and the README follows it.
+     - `signoff run signoff/opamp.toml`, build/signoff/opamp/spec/openloop/CORNER/run.log.
+     - delivered
+   * - 29
+     - The trim table said that every entry came from the whole run's trim bench, but three entries and the stability figure came from an older record, and the ratios' spread was given as 1.4% where the run gave 1.6%.
+     - minor
+     - Every entry of the trim table, the ratios' spread and the stability figures are taken from the whole run again.
+     - The trim and stability benches of the whole run.
+     - delivered
+   * - 30
+     - The datasheet's model parameters gave gain_vdd as -1.4e-4 at tt and 2.5e-6 at ff_hot, where the whole run's cards held other values.
+     - minor
+     - The parameter table is taken from the model cards of the whole run.
+     - model_parameters.spice of the whole run's model bench at each corner.
+     - delivered
+   * - 31
+     - The gain budget used 0.12 dB for 3 sigma of gain from an older record, and said that R_p mismatch had not been run, while runs/trim_mismatch.md held 30 samples at each extreme corner.
+     - minor
+     - The budget takes 3 sigma from the new gain mismatch record, and the low corner's budget quotes the trim mismatch record.
+     - runs/gain_mismatch.md and runs/trim_mismatch.md.
+     - delivered
+   * - 32
+     - No run printed the block currents of the README's block table, the 0.18 dB cost of a 100 ohm reference or the release's output step of under 1 mV.
+     - minor
+     - The README calls the block currents design values and names the runs that print the op-amp's and the channel's supply current. The datasheet computes the 100 ohm cost at each corner from the whole run's model cards by the gain budget's own equation, and the claim on the release's step is gone.
+     - Read against the openloop and noise benches and the model cards of the whole run.
+     - delivered
+   * - 33
+     - The README said that .ci/run pins Python 3.11 and that the plots use matplotlib 3.11.2, but .ci/run pins no Python version and nothing pins matplotlib.
+     - minor
+     - The README says which packages .ci/run pins, that it takes the machine's python3, and which matplotlib drew the committed plots.
+     - Read against .ci/run.
+     - delivered
+   * - 34
+     - This review still described the whole run with the bias and divider as schematics.
+     - minor
+     - Every row names the run that now covers it, with all four cells drawn and extracted.
+     - Read against the whole run and the records in runs/.
+     - delivered
+
 Changes from the plan
 ---------------------
 
-The channel departs from the plan's sizing in a few places. Each change keeps every limit in the whole sign-off run (`signoff run signoff/mudprobe.toml`, extracted op-amp and clamp, schematic bias and divider, all three corners) and at the six crossings of `make crossings`. The figures below come from runs of single benches with `signoff sim`, from the crossing records in runs/, or from `signoff run signoff/opamp.toml`, and each names its netlist.
+The channel departs from the plan's sizing in a few places. Each change keeps every limit in the whole sign-off run (`signoff run signoff/mudprobe.toml`, all four cells extracted, all three corners) and at the 63 corners of `make crossings`. The figures below come from runs of single benches with `signoff sim`, from the records in runs/, or from `signoff run signoff/opamp.toml`, and each names its netlist.
 
 - The op-amp's 18 uA is split 4 uA to the tail and 14 uA to the second stage, not 8 and 10. With 8 and 10 the openloop bench on the schematic gave about 81 dB of open-loop gain against the 500 kohm divider and 0.141 V of tail headroom at ss_cold. A first cut with 6 and 12 met both at the three corners but left 0.131 V of headroom at ss_cold_rc_low (runs/crossings_first_cut.md, schematic).
-- Every pb copy is a W = 16 um, L = 2 um unit, not W = 8 um, because its lower saturation voltage gives the tail 19 mV more headroom. With the new split, the worst crossing keeps 0.17 V of headroom and 81.6 dB of open-loop gain (runs/crossings.md, extracted op-amp and clamp).
-- The input pair is 2688 um2 a device (16 units of W = 24 um and L = 7 um), not 1500. The width holds Vsg down for the headroom and the length keeps the first stage's gain.
-- Each mirror leg of the op-amp is two L = 20 um units in series. The NMOS flicker noise of a shorter mirror dominated the channel's noise, and the noise bench on the schematic gave 6.2 uVrms at tt with W = 4 um, L = 10 um units.
+- Every pb copy is a W = 16 um, L = 2 um unit, not W = 8 um, because its lower saturation voltage gives the tail 19 mV more headroom.
+- The input pair is 5376 um2 a device (16 units of W = 48 um and L = 7 um), not 1500. The width holds Vsg down for the headroom at sf, 0 C and 1.62 V, where the kit's lvt PMOS is slowest, and the length keeps the first stage's gain (case 25).
+- Each mirror leg of the op-amp is two W = 16 um, L = 20 um units in series. The NMOS flicker noise of a shorter mirror dominated the channel's noise, and the noise bench on the schematic gave 6.2 uVrms at tt with W = 4 um, L = 10 um units. The width keeps the pair's drains high enough for the open-loop gain at fs, 70 C and 1.62 V (case 24).
 - The bias holds pb to vdd with about 14 pF of gate, which brought the 1 MHz supply ripple on the sampling capacitor from 7.3 to 1.9 mVpp in the ripple bench at tt, on the schematic with the first cut's op-amp.
+
+With these changes the worst of the 63 crossings keeps 0.156 V of tail headroom and 81.3 dB of open-loop gain (runs/crossings.md, all four cells extracted).
 
 Second stage
 ~~~~~~~~~~~~
 
-The second stage keeps its fourteen driver legs of two W = 8 um, L = 20 um units. They put about 4,500 um2 of gate on first, so the op-amp's second pole lies below its unity-gain frequency. We keep them for three reasons.
+The second stage keeps its fourteen driver legs of two W = 16 um, L = 20 um units. They put about 9,000 um2 of gate on first, so the op-amp's second pole lies below its unity-gain frequency. We keep them for three reasons.
 
 - The driver legs carry the mirror legs' current density, so first rests at the diode's voltage and the systematic offset vanishes. A shorter driver lands in another model bin and shifts that balance.
-- The driver's output resistance stays far above the 500 kohm divider, where the open-loop gain has the least margin (81.6 dB at ff_hot_low in runs/crossings.md, extracted op-amp).
-- The channel closes the loop at a gain of 100, where the stability bench on the extracted op-amp gives 93.9 degrees at worst over the three corners and 93.3 degrees over the crossings.
+- The driver's output resistance stays far above the 500 kohm divider, where the open-loop gain has the least margin (81.3 dB at fs, 70 C, 1.62 V with the passives low in runs/crossings.md, extracted).
+- The channel closes the loop at a gain of 100, where the stability bench gives 95.1 degrees at worst over the three corners (whole run) and 94.1 degrees over the crossings (runs/crossings.md), both extracted.
 
-The cost is the driver's share of the 36 NMOS units in the op-amp's 23,918 um2. The openloop bench prints min_gain_60deg_db, the closed-loop gain at which the op-amp's own phase reaches -120 degrees, which is the lowest gain with 60 degrees of margin under resistive feedback. On the extracted op-amp (`signoff run signoff/opamp.toml`) it is 19.5 dB at tt, 17.8 dB at ss_cold and 21.5 dB at ff_hot. The op-amp must therefore run at a closed-loop gain of 21.5 dB (12) or more, and never as a follower, whose phase margin is -7.7 degrees at ff_hot.
+The cost is the driver's share of the 36 NMOS units in the op-amp's 44,285 um2. The openloop bench prints min_gain_60deg_db, the closed-loop gain at which the op-amp's own phase reaches -120 degrees, which is the lowest gain with 60 degrees of margin under resistive feedback. On the extracted op-amp it is 22.1 dB at tt, 20.4 dB at ss_cold and 23.9 dB at ff_hot, in the openloop logs of `signoff run signoff/opamp.toml` (build/signoff/opamp/spec/openloop/CORNER/run.log). The op-amp must therefore run at a closed-loop gain of 23.9 dB (16) or more, and never as a follower, whose phase margin is -11.6 degrees at ff_hot in the same log.

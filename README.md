@@ -44,39 +44,41 @@ settle_n must stay low until vref is within 1 mV of its final value, and for at 
 | Cell | File | Content | Design current |
 |---|---|---|---|
 | mudprobe_bias | circuit/bias.spice | beta multiplier with a res_high_po R_B, W = 16 um and L = 2 um pb units, a start-up injector and pb decoupling to vdd | 2.2 uA |
-| mudprobe_opamp | circuit/opamp.spice | two-stage Miller op-amp, lvt input pair of 16 units of W = 24 um and L = 7 um a side in the tail's well, NMOS mirror of stacked L = 20 um units, 2.9 pF MIM | 4 uA tail, 14 uA second stage |
+| mudprobe_opamp | circuit/opamp.spice | two-stage Miller op-amp, lvt input pair of 16 units of W = 48 um and L = 7 um a side in the tail's well, NMOS mirror of stacked W = 16 um and L = 20 um units, 2.9 pF MIM | 4 uA tail, 14 uA second stage |
 | mudprobe_clamp | circuit/clamp.spice | Mp as 16 lvt units in series, replica of 17 in parallel, nb legs switched by the trim pins, lvt settle switch | under 0.3 uA |
 | mudprobe_divider | circuit/divider.spice | 100 res_high_po units of W = 1.41 um and L = 20 um, written by circuit/divider.py | none at rest |
 
-circuit/mudprobe.spice is the channel top, which only connects the four cells. The currents above are those the sizes set. The measured total is 37.3 uW at tt in the tran bench (table below). Every MOS has junction areas. All four cells are drawn, so their wiring comes from extraction and no schematic carries estimated wire loads.
+circuit/mudprobe.spice is the channel top, which only connects the four cells. The currents above are design values, which the sizes set, and no bench prints them block by block. The whole run prints the op-amp's own supply current in the openloop bench's log (18.5 uA at tt) and the channel's in the noise bench (20.7 uA at tt), and the power of 37.3 uW at tt in the tran bench (table below). Every MOS has junction areas. All four cells are drawn, so their wiring comes from extraction and no schematic carries estimated wire loads.
 
-The op-amp is stable at closed-loop gains of 21.5 dB (12) and more. It runs at 40 dB in the channel and must not be used as a follower.
+The op-amp keeps 60 degrees of phase margin at closed-loop gains of 23.9 dB (16) and more. It runs at 40 dB in the channel and must not be used as a follower.
 
 ## Layout
 
-Each cell is drawn by its own short klayout.db script in layout/ (opamp.py, clamp.py, bias.py and divider.py) over layout/devices.py, the device primitives that they share, into build/gds/ (`make build`). layout/channel.py places the four drawn cells as instances in the channel macro mudprobe and joins them with straps drawn in the script, and layout/lef.tcl has Magic write the macro's abstract to build/lef/mudprobe.lef. GDS and LEF are built, never committed. Each cell and the macro has its own configuration of kind analog, which runs the kit's KLayout deck, Magic's full rules, LVS, extraction and one row on the extracted layout.
+Each cell is drawn by its own short klayout.db script in layout/ (opamp.py, clamp.py, bias.py and divider.py) over layout/devices.py, the device primitives that they share, into build/gds/ (`make build`). layout/channel.py places the four drawn cells as instances in the channel macro mudprobe and joins them with straps drawn in the script, and layout/lef.tcl has Magic write the macro's abstract to build/lef/mudprobe.lef. GDS and LEF are built, never committed. Each cell and the macro has its own configuration of kind analog, which runs the kit's KLayout deck, Magic's full rules, LVS, extraction and one row on the extracted layout. Each n-well of the op-amp and the clamp lies inside a closed p-tap ring on vss, which tests/test_layout.py checks on the built GDS.
 
 | Cell | Area | Matching | Own row, extracted | Configuration |
 |---|---|---|---|---|
-| mudprobe_opamp | 23918 um2 (167.6 x 142.7 um) | input pair as four rows of eight units in ABBAABBA over BAABBAAB, a dummy row above and below and a dummy gate at each row end, in one n-well on tail with a tap strip between rows; diode and load legs on one centroid in the middle column of the NMOS array, with the driver legs beside them and dummy units at the row ends; the 38 x 38 um MIM over the NMOS array | open_loop_gain, 82.45 dB at ss_cold (80 dB min) | signoff/opamp.toml |
-| mudprobe_clamp | 6383 um2 (85.4 x 74.8 um) | Mp and replica units as a checkerboard of one centroid in a 7 x 9 array with a ring of dummies, all in one n-well on vref with a tap strip under every row; the nb legs in one row inside a p+ guard ring | clamp_f_low, 2.75 to 3.79 Hz at code 4 (1 to 10 Hz) | signoff/clamp.toml |
+| mudprobe_opamp | 44285 um2 (167.6 x 264.2 um) | input pair as four rows of eight units in ABBAABBA over BAABBAAB, a dummy row above and below and a dummy gate at each row end, in one n-well on tail with a tap strip between rows; diode and load legs on one centroid in the middle column of the NMOS array, with the driver legs beside them and dummy units at the row ends; the 38 x 38 um MIM over the NMOS array; a p-tap ring on vss around the pair's well and the load sources' well | open_loop_gain, 83.35 dB at ss_cold (80 dB min) | signoff/opamp.toml |
+| mudprobe_clamp | 6654 um2 (87.9 x 75.7 um) | Mp and replica units as a checkerboard of one centroid in a 7 x 9 array with a ring of dummies, all in one n-well on vref with a tap strip under every row, inside a p-tap ring on vss; the nb legs in one row inside a p+ guard ring | clamp_f_low, 2.75 to 3.79 Hz at code 4 (1 to 10 Hz) | signoff/clamp.toml |
 | mudprobe_bias | 4756 um2 (67.6 x 70.4 um) | the 16 degenerated and 4 diode units as four rows of a degenerated pair, a diode unit and a second pair between dummies, the diode units in the middle column so both sets share the array's centre; the pb and nb mirror units side by side on one diffusion in their n-well; R_B as ten res_high_po units in a row with a dummy at each end in a p-tap ring; the start-up devices and the two decoupling gates, each on its own diffusion beside an n-tap column | bias_startup, 24.1 us at ss_cold (100 us max) | signoff/bias.toml |
 | mudprobe_divider | 7922 um2 (99.6 x 79.6 um) | the 100 units in three rows of 35 with R1 at the array's centre, a dummy at each end of every row and the spare places as dummies, R2 joined head to head through the array and over R1, all bodies on a p-tap ring tied to vss | divider_gain, 39.98 dB at every corner (39.95 to 40.05 dB) | signoff/divider.toml |
-| mudprobe, the channel macro | 55600 um2 (177.6 x 313.0 um) | the op-amp at the bottom, the clamp and bias above it, the divider turned upside down on top; vss and vdd on 2.5 um met4 straps up the left and right edges, signal straps on met2 to met5 | channel_gain, 39.89 dB at ss_cold (39.3 to 40.7 dB) | signoff/channel.toml |
+| mudprobe, the channel macro | 77733 um2 (178.5 x 435.4 um) | the op-amp at the bottom, the clamp and bias above it, the divider turned upside down on top; vss and vdd on 2.5 um met4 straps up the left and right edges, signal straps on met2 to met5 | channel_gain, 39.89 dB at ss_cold (39.3 to 40.7 dB) | signoff/channel.toml |
 
-The areas are the figures area_um2 of `signoff run` on each configuration. The op-amp and clamp together come to 0.0303 mm2, 1% over the project's budget of 0.03 mm2 for the core. The macro's 0.0556 mm2 is 29% more than its four cells, for the supply straps, the gaps that carry the signal straps and a top row that holds the divider alone. The earlier estimate of 0.040 to 0.045 mm2 for the channel counted the cells alone.
+The areas are the figures area_um2 of `signoff run` on each configuration. The op-amp and clamp together come to 0.0509 mm2, 70% over the project's budget of 0.03 mm2 for the core. Most of the excess is the input pair, whose width was doubled to keep the tail's headroom at sf, 0 C and 1.62 V, and the wider NMOS units that hold the open-loop gain at fs, 70 C and 1.62 V (doc/failures.rst). The macro's 0.0777 mm2 is 22% more than its four cells, for the supply straps, the gaps that carry the signal straps and a top row that holds the divider alone.
 
-The macro's configuration lists the macro as its one cell, with the four cells' schematics, so signoff extracts it flat, runs both decks over the whole channel and matches it against the channel's schematic. Its LEF passes signoff's lef check. The macro's pins are labelled on metal at its edges.
+The macro's configuration lists the macro as its one cell, with the four cells' schematics, so signoff extracts it flat, runs both decks over the whole channel and matches it against the channel's schematic. Its LEF passes signoff's lef check. The macro's pins are labelled on metal at its edges, and the LEF gives each its direction and use.
 
-| Pin | Layer | Edge | Centre from the bottom |
-|---|---|---|---|
-| vss | met4 | left, 2.5 um strap | whole height |
-| vdd | met4 | right, 2.5 um strap | whole height |
-| in | met3 | left | 146.2 um |
-| trim0, trim1, trim2 | met2 | left | 146.8, 146.0 and 145.2 um |
-| settle_n | met2 | left | 169.5 um |
-| vref | met3 | left | 184.3 um |
-| out | met3 | right | 146.2 um |
+| Pin | Layer | Edge | Centre from the bottom | LEF |
+|---|---|---|---|---|
+| vss | met4 | left, 2.5 um strap | the whole height, 0 to 435.4 um | INOUT, USE GROUND |
+| vdd | met4 | right, 2.5 um strap | the whole height, 0 to 435.4 um | INOUT, USE POWER |
+| in | met3 | left | 267.7 um | INPUT |
+| trim0, trim1, trim2 | met2 | left | 268.3, 267.5 and 266.7 um | INPUT |
+| settle_n | met2 | left | 291.0 um | INPUT |
+| vref | met3 | left | 305.8 um | INPUT |
+| out | met3 | right | 267.7 um | OUTPUT |
+
+Channels tile in a column. Stacked at the macro's height of 435.405 um, upright or flipped about the x axis (the LEF's SYMMETRY X), they share the vss and vdd straps and join nothing else. Side by side they need a gap of at least 0.3 um, the met3 and met4 spacing of the edge pins and straps, because abutted macros short one's vdd to the next one's vss and its out to the next one's in. A flow that routes the side pins there needs its own tracks in addition. `make tiling` checks two macros in each of these three tilings with the kit's KLayout deck and for metal that joins across them (runs/tiling.md, 0 errors in each, only vdd and vss joined in a column).
 
 doc/layout_mudprobe.png shows the macro, and doc/layout_mudprobe_opamp.png, layout_mudprobe_clamp.png, layout_mudprobe_bias.png and layout_mudprobe_divider.png the cells. layout/plot.py draws them from the GDS that `make build` writes (`make plots`).
 
@@ -87,27 +89,27 @@ Figures from the last whole run, `signoff run signoff/mudprobe.toml`, with all f
 | Row | Figure | Limit | Worst | Corner of the worst | Netlist | Bench alone |
 |---|---|---|---|---|---|---|
 | function_typical | tran.gain_db | 39.3 to 40.7 dB | 39.90 dB | tt, vdc -0.2 and +0.2 V alike | extracted | `signoff sim signoff/mudprobe.toml tran --corner tt` |
-| function | tran.gain_db | 39.3 to 40.7 dB | 39.89 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml tran` |
+| function | tran.gain_db | 39.3 to 40.7 dB | 39.90 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml tran` |
 | gain_1k | ac.gain_db | 39.3 to 40.7 dB | 39.89 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml ac` |
-| f_low | trim.f_low_hz | 1 to 10 Hz | 3.12 Hz (code 5) | ss_cold | extracted | `signoff sim signoff/mudprobe.toml trim` |
+| f_low | trim.f_low_hz | 1 to 10 Hz | 3.11 Hz (code 5) | ss_cold | extracted | `signoff sim signoff/mudprobe.toml trim` |
 | f_low_untrimmed | trim.f_low_untrimmed_hz | printed only | 2.75 to 3.79 Hz | ss_cold, ff_hot | extracted | `signoff sim signoff/mudprobe.toml trim` |
-| f_high | ac.f_high_hz | 7500 Hz min | 13231 Hz | ss_cold | extracted | `signoff sim signoff/mudprobe.toml ac` |
+| f_high | ac.f_high_hz | 7500 Hz min | 13009 Hz | ss_cold | extracted | `signoff sim signoff/mudprobe.toml ac` |
 | noise | noise.in_uvrms | 6 uVrms max | 3.56 uVrms | ss_cold | extracted | `signoff sim signoff/mudprobe.toml noise` |
-| psrr_vdd | psrr.vdd_db | 50 dB min | 82.1 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml psrr` |
-| psrr_vss | psrr.vss_db | 50 dB min | 63.7 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml psrr` |
-| offset_sigma | offset.vos_mv | 1.5 mV max | 0.298 mV | tt, 30 samples | extracted | `signoff sim signoff/mudprobe.toml offset --corner tt` |
+| psrr_vdd | psrr.vdd_db | 50 dB min | 77.6 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml psrr` |
+| psrr_vss | psrr.vss_db | 50 dB min | 64.0 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml psrr` |
+| offset_sigma | offset.vos_mv | 1.5 mV max | 0.180 mV | tt, 30 samples | extracted | `signoff sim signoff/mudprobe.toml offset --corner tt` |
 | power | tran.power_uw | 60 uW max | 37.3 uW | tt | extracted | `signoff sim signoff/mudprobe.toml tran --corner tt` |
-| supply_ripple | ripple.out_mvpp | 4 mVpp max (stretch) | 2.43 mVpp | tt | extracted | `signoff sim signoff/mudprobe.toml ripple --corner tt` |
-| stability | stability.phase_margin_deg | 60 deg min | 93.8 deg | ss_cold | extracted | `signoff sim signoff/mudprobe.toml stability` |
+| supply_ripple | ripple.out_mvpp | 4 mVpp max (stretch) | 2.71 mVpp | tt | extracted | `signoff sim signoff/mudprobe.toml ripple --corner tt` |
+| stability | stability.phase_margin_deg | 60 deg min | 95.1 deg | ss_cold | extracted | `signoff sim signoff/mudprobe.toml stability` |
 | startup | startup.time_us | 100 us max | 24.4 us | ss_cold | extracted | `signoff sim signoff/mudprobe.toml startup` |
-| clamp_recovery | settle.recovery_ms | printed only | 1525 ms (after power-up) | ss_cold | extracted | `signoff sim signoff/mudprobe.toml settle` |
-| model_gain | model.gain_error_db | 0.3 dB max | 0.0007 dB | tt | Verilog-A model against the extracted channel | `signoff sim signoff/mudprobe.toml model` |
-| tail_headroom (own) | tran.headroom_v | 0.15 V min | 0.194 V | ss_cold | extracted | `signoff sim signoff/mudprobe.toml tran` |
+| clamp_recovery | settle.recovery_ms | printed only | 1522 ms (after power-up) | ss_cold | extracted | `signoff sim signoff/mudprobe.toml settle` |
+| model_gain | model.gain_error_db | 0.3 dB max | 0.0008 dB | ss_cold | Verilog-A model against the extracted channel | `signoff sim signoff/mudprobe.toml model` |
+| tail_headroom (own) | tran.headroom_v | 0.15 V min | 0.230 V | ss_cold | extracted | `signoff sim signoff/mudprobe.toml tran` |
 | settled_after_release (own) | tran.input_error_mv | 1 mV max | 0.264 mV | ff_hot | extracted | `signoff sim signoff/mudprobe.toml tran` |
-| open_loop_gain (own) | openloop.a0_db | 80 dB min | 82.5 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml openloop` |
+| open_loop_gain (own) | openloop.a0_db | 80 dB min | 83.4 dB | ss_cold | extracted | `signoff sim signoff/mudprobe.toml openloop` |
 | trim_legs (own) | trim.leg_vds_v | 0.1 V min | 0.308 V | ss_cold | extracted | `signoff sim signoff/mudprobe.toml trim` |
 
-The run ended in SIGNOFF PASS. Rows marked own are the project's, in signoff/mudprobe.toml; the rest are the specification's. The trim search picked code 4 at tt, 5 at ss_cold and 3 at ff_hot. `signoff run` of signoff/opamp.toml, clamp.toml, bias.toml, divider.toml and channel.toml each ended in SIGNOFF PASS, with zero DRC errors in both decks and an LVS match.
+The run ended in SIGNOFF PASS. Rows marked own are the project's, in signoff/mudprobe.toml; the rest are the specification's. The trim search picked code 4 at tt, 5 at ss_cold and 3 at ff_hot. The noise bench also prints each cell's share of the input noise, the op-amp's shares by device type, the channel's own supply current and the noise efficiency factor (7.01 at tt, 7.19 at ss_cold and 6.88 at ff_hot), and the datasheet's noise budget quotes them. `signoff run` of signoff/opamp.toml, clamp.toml, bias.toml, divider.toml and channel.toml each ended in SIGNOFF PASS, with zero DRC errors in both decks and an LVS match.
 
 Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
 
@@ -120,17 +122,19 @@ Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
 
 ### Sweeps outside CI
 
-`make crossings` runs the openloop, trim, stability, startup, ac, noise, psrr and tran benches with `signoff sim sweeps/crossings.toml BENCH`, at the three corners and at six crossings of the specification's ranges: ss and ff at 70 C on 1.62 V, sf and fs at 1.8 V and 27 C, ss at 0 C on 1.62 V with low resistors and capacitors, and ff at 70 C on 1.98 V with high ones. It records what signoff printed in runs/crossings.md. The first cut missed tail_headroom at ss_cold_rc_low (0.131 V, runs/crossings_first_cut.md), and doc/failures.rst gives the mend. With the op-amp and clamp extracted and the bias and divider as schematics, before those two were drawn, every row held at every crossing. The thinnest were tail_headroom, 0.171 V at ss_cold_rc_low, and open_loop_gain, 81.6 dB at ff_hot_low. The target has not been run again with all four cells drawn.
+`make crossings` runs the openloop, trim, stability, startup, ac, noise, psrr and tran benches with `signoff sim sweeps/crossings.toml BENCH` at 63 corners: the three of the specification, every process (tt, ss, ff, sf and fs) at 0 C and 70 C on 1.62 V and 1.98 V with the resistors and capacitors typical, low and high, and sf and fs at 1.8 V and 27 C. sweeps/crossings.py writes the list. It records what signoff printed in runs/crossings.md. With all four cells extracted, every row held at every corner. The thinnest were tail_headroom, 0.156 V at sf, 0 C, 1.62 V with the passives low, and open_loop_gain, 81.3 dB at fs, 70 C, 1.62 V with the passives low. Both had missed before the op-amp's last two changes, and doc/failures.rst gives the misses and the mends, as it does for the first cut's miss at ss_cold_rc_low (runs/crossings_first_cut.md).
 
-`make gain-mismatch` runs 300 fixed-seed mismatch samples of the ac bench at tt with `signoff sim sweeps/gain_mismatch.toml ac --corner tt --samples 300` and records the output in runs/gain_mismatch.md. With the op-amp and clamp extracted, the mean gain was 39.90 dB with a sigma of 0.040 dB, so 3 sigma is 0.12 dB against the project's budget of 0.45 dB. This target has not been run again either.
+`make gain-mismatch` runs 300 fixed-seed mismatch samples of the ac bench at tt with `signoff sim sweeps/gain_mismatch.toml ac --corner tt --samples 300` and records the output in runs/gain_mismatch.md. With all four cells extracted, the mean gain was 39.904 dB with a sigma of 0.035 dB, so 3 sigma is 0.104 dB against the project's budget of 0.45 dB.
 
-`make trim-mismatch` runs the trim search over 30 fixed-seed mismatch samples at ss_cold and at ff_hot (sweeps/trim_mismatch.toml) and records the output in runs/trim_mismatch.md. With all four cells extracted, the trimmed corner lies between 3.02 and 3.35 Hz at ss_cold and between 2.97 and 3.45 Hz at ff_hot, at most 7.9% from 3.2 Hz.
+`make trim-mismatch` runs the trim search over 30 fixed-seed mismatch samples at ss_cold and at ff_hot (sweeps/trim_mismatch.toml) and records the output in runs/trim_mismatch.md. With all four cells extracted, the trimmed corner lies between 3.02 and 3.34 Hz at ss_cold and between 2.97 and 3.45 Hz at ff_hot, at most 7.9% from 3.2 Hz.
 
-`make characterisation` runs the distortion, recovery, noise and tran benches at the three corners (sweeps/characterisation.toml) and computes the noise efficiency factor with `python3 -m mudprobe.characterise nef`, recording all of it in runs/characterisation.md. With all four cells extracted, distortion at 1 kHz stays under 0.11% up to 10 mVpp, the largest input with distortion under 1% is 12.7 mVpp at ss_cold, the output is back within 1 mV of its rest 184 us at most after a 200 mV electrode step with settle_n pulsed low for 1 ms, and the noise efficiency factor is 6.98 to 7.18.
+`make characterisation` runs the distortion, recovery, noise and tran benches at the three corners (sweeps/characterisation.toml) and computes the noise efficiency factor with `python3 -m mudprobe.characterise nef`, recording all of it in runs/characterisation.md. With all four cells extracted, distortion at 1 kHz stays under 0.11% up to 10 mVpp, the largest input with distortion under 1% is 12.8 mVpp at ss_cold, the output is back within 1 mV of its rest 193 us at most after a 200 mV electrode step with settle_n pulsed low for 1 ms, and the noise efficiency factor is 6.88 to 7.19.
 
-`make array` runs the model's 16-channel example on a card of the model bench at tt for reference source resistances of 1, 10 and 100 ohm, and records it in runs/array.md. The worst crosstalk between channels is -74.0, -54.2 and -36.3 dB, from the model.
+`make array` runs the model's 16-channel example on a card of the model bench at tt for reference source resistances of 1, 10 and 100 ohm, and records it in runs/array.md. The worst crosstalk between channels is -74.0, -54.2 and -36.2 dB, from the model.
 
 `make op-check` builds two copies of the project under build/op_check/ with deliberate bias faults from tests/cases/ and runs the ac bench at tt on each one's extracted netlists, recording in runs/op_check.md that a bias without its start-up injector and with nodesets at the dead state still found the conducting state (1.033 uA of R_B current) and was judged, while R_B units three times as long gave 0.401 uA and a voided run.
+
+`make tiling` places two macros stacked in a column, stacked and flipped, and side by side 0.3 um apart (layout/tiling.py), runs the kit's KLayout deck over each pair and looks for metal that joins across them (runs/tiling.md). Each pair has 0 errors, and only vdd and vss join, in the column.
 
 None of these targets runs in CI. signoff/pending, the list of open items that CI prints, holds one project row, mudprobe_lfp, for the chopper-stabilised variant that the specification announces and that is not built yet.
 
@@ -149,15 +153,15 @@ The channel has no logic. The trim and settle pins are static levels driven from
 - `signoff`, the project's sign-off command, must be on PATH. It judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and is not a sign-off.
 - ngspice 45, OpenVAF, and the sky130A kit under $PDK_ROOT.
 - Magic, for the macro's LEF.
-- Python 3.11 with numpy, pytest and klayout, pinned in .ci/run, which installs them into a virtual environment under build/venv and puts it first on PATH, since a distribution's own Python refuses pip outside one. The specification also names scipy, which no code imports yet, so CI does not install it.
-- matplotlib 3.11.2 for the curves of `make plots` alone, which CI does not run.
+- Python 3.11 or newer, whichever python3 the machine has, with numpy 2.4.6, pytest 9.2.0 and klayout 0.30.12. .ci/run pins these three packages and installs them into a virtual environment under build/venv, which it puts first on PATH, since a distribution's own Python refuses pip outside one. It pins no Python version. The specification also names scipy, which no code imports yet, so CI does not install it.
+- matplotlib for the curves of `make plots` alone, which CI does not run and nothing pins. The PNG files in doc/ were drawn with matplotlib 3.11.2 on Python 3.11.7.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the main function (power-up, settle release and a 50 uVpp sine at 1 kHz) at tt and prints its gain |
-| `make test` | runs the measurement tests under tests/ |
+| `make test` | draws the cells and runs the tests under tests/, of the measurement code and of the drawn substrate rings |
 | `make build` | writes the generated divider netlist, draws the four cells and the macro, writes the macro's LEF and compiles the model into build/ |
 | `make model` | compiles model/mudprobe.va with OpenVAF into build/model/mudprobe.osdi |
 | `make check` | builds the generated netlists, the layout and the model, runs the tests and `signoff run` on each configuration in signoff/ |
@@ -167,6 +171,7 @@ The channel has no logic. The trim and settle pins are static levels driven from
 | `make trim-mismatch` | runs 30 mismatch samples of the trim search at ss_cold and ff_hot and writes runs/trim_mismatch.md (outside CI) |
 | `make characterisation` | runs distortion, recovery, noise and power at the three corners and writes runs/characterisation.md (outside CI) |
 | `make array` | runs the model's 16-channel example and writes runs/array.md (outside CI) |
+| `make tiling` | checks two macros in a column, a flipped column and a row with the kit's KLayout deck and writes runs/tiling.md (outside CI) |
 | `make op-check` | builds two copies of the project with deliberate bias faults under build/op_check/, runs the ac bench at tt in each and writes runs/op_check.md (outside CI) |
 | `.ci/run` | installs what CI uses and runs `make check` |
 

@@ -9,7 +9,8 @@ Every figure below names its run and its netlist.
 - **Whole run** is `signoff run signoff/mudprobe.toml`, with all four cells extracted from their layouts (capacitance only). signoff names no cell as simulated from its schematic. The curves and the model's parameters come from the model bench of this run, in build/signoff/mudprobe/spec/model/.
 - **Cell runs** are `signoff run signoff/opamp.toml`, `clamp.toml`, `bias.toml` and `divider.toml`, each on its extracted cell alone, and **macro run** is `signoff run signoff/channel.toml`, on the channel macro extracted flat.
 - **Trim mismatch** and **characterisation** are `make trim-mismatch` and `make characterisation`, recorded in runs/trim_mismatch.md and runs/characterisation.md, with all four cells extracted.
-- **Crossings** and **gain mismatch** are `make crossings` and `make gain-mismatch`, recorded in runs/crossings.md and runs/gain_mismatch.md. They ran on the extracted op-amp and clamp, with the bias and divider as schematics before those were drawn, and have not been run again since.
+- **Crossings** and **gain mismatch** are `make crossings` and `make gain-mismatch`, recorded in runs/crossings.md and runs/gain_mismatch.md, with all four cells extracted.
+- **Tiling** is `make tiling`, recorded in runs/tiling.md, which checks pairs of the built macro with the kit's KLayout deck.
 - **Model** figures come from the Verilog-A model, simulated by the model bench in the same fixture as the transistors.
 
 ## The channel
@@ -62,7 +63,7 @@ The op-amp is a non-inverting amplifier of gain 1 + R2/R1 = 100, with both divid
 | Trim and settle pins | static levels driven from outside the IP |
 | Power-up | settle_n stays low until vref is within 1 mV of its final value, and for at least 1 ms after that |
 
-The reference reaches the input one to one, so its own supply ripple adds to the channel's. The channel rejects supply ripple by 82 dB from vdd and 64 dB from vss at worst (whole run), so a reference with 53 dB keeps the sum above the specification's 50 dB. A reference that follows vdd/2 unfiltered leaves only 6.1 dB, the figure vdd_tracking_db that the psrr bench prints with no limit.
+The reference reaches the input one to one, so its own supply ripple adds to the channel's. The channel rejects supply ripple by 77.6 dB from vdd and 64.0 dB from vss at worst (whole run), so a reference with 53 dB keeps the sum above the specification's 50 dB. A reference that follows vdd/2 unfiltered leaves only 6.1 dB, the figure vdd_tracking_db that the psrr bench prints with no limit.
 
 settle_n must be held low through power-up. A column reference filtered to reject supply ripple rises with a time constant near 36 ms, and the clamp alone cannot make `in` follow it. Released too early, the output sits at a rail for seconds.
 
@@ -72,26 +73,26 @@ Whole run, at the three corners of the specification, tt (1.8 V, 27 C), ss_cold 
 
 | Figure | Limit | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Gain after power-up, 50 uVpp at 1 kHz (tran) | 39.3 to 40.7 | 39.897 | 39.891 | 39.903 | dB |
-| Gain at 1 kHz (ac) | 39.3 to 40.7 | 39.901 | 39.890 | 39.904 | dB |
-| Low -3 dB corner after trim | 1 to 10 | 3.216 (code 4) | 3.115 (code 5) | 3.333 (code 3) | Hz |
-| Low -3 dB corner at code 4, printed | none | 3.216 | 2.749 | 3.786 | Hz |
-| High -3 dB corner | 7500 min | 17353 | 13231 | 22857 | Hz |
-| Input-referred noise, 300 Hz to 7.5 kHz | 6 max | 3.41 | 3.56 | 3.35 | uVrms |
-| Supply rejection from vdd at 1 kHz | 50 min | 82.95 | 82.13 | 83.53 | dB |
-| Supply rejection from vss at 1 kHz | 50 min | 66.15 | 63.74 | 68.63 | dB |
-| Input offset sigma, 30 mismatch samples | 1.5 max | 0.298 | | | mV |
+| Gain after power-up, 50 uVpp at 1 kHz (tran) | 39.3 to 40.7 | 39.903 | 39.895 | 39.912 | dB |
+| Gain at 1 kHz (ac) | 39.3 to 40.7 | 39.907 | 39.894 | 39.913 | dB |
+| Low -3 dB corner after trim | 1 to 10 | 3.215 (code 4) | 3.114 (code 5) | 3.333 (code 3) | Hz |
+| Low -3 dB corner at code 4, printed | none | 3.215 | 2.748 | 3.785 | Hz |
+| High -3 dB corner | 7500 min | 17260 | 13009 | 23091 | Hz |
+| Input-referred noise, 300 Hz to 7.5 kHz | 6 max | 3.39 | 3.56 | 3.30 | uVrms |
+| Supply rejection from vdd at 1 kHz | 50 min | 78.96 | 77.62 | 79.70 | dB |
+| Supply rejection from vss at 1 kHz | 50 min | 66.46 | 64.03 | 68.94 | dB |
+| Input offset sigma, 30 mismatch samples | 1.5 max | 0.180 | | | mV |
 | Power | 60 max | 37.3 | | | uW |
-| Output ripple from a 20 mVpp 1 MHz supply square (stretch) | 4 max | 2.43 | | | mVpp |
-| Phase margin of the channel's loop | 60 min | 94.1 | 93.8 | 94.5 | deg |
-| Bias start-up to 90% of its current, both starts | 100 max | 17.9 | 24.4 | 14.3 | us |
-| Model against transistors, gain at 1 kHz | 0.3 max | 0.0007 | 0.0007 | 0.0003 | dB |
-| Tail headroom (project row) | 0.15 min | 0.398 | 0.194 | 0.622 | V |
-| Mean of in - vref after release (project row) | 1 max | 0.247 | 0.229 | 0.264 | mV |
-| Op-amp open-loop gain at 1 Hz (project row) | 80 min | 82.91 | 82.45 | 83.04 | dB |
+| Output ripple from a 20 mVpp 1 MHz supply square (stretch) | 4 max | 2.71 | | | mVpp |
+| Phase margin of the channel's loop | 60 min | 95.3 | 95.1 | 95.5 | deg |
+| Bias start-up to 90% of its current, both starts | 100 max | 18.0 | 24.4 | 14.5 | us |
+| Model against transistors, gain at 1 kHz | 0.3 max | 0.0008 | 0.0008 | 0.0002 | dB |
+| Tail headroom (project row) | 0.15 min | 0.436 | 0.230 | 0.664 | V |
+| Mean of in - vref after release (project row) | 1 max | 0.247 | 0.228 | 0.264 | mV |
+| Op-amp open-loop gain at 1 Hz (project row) | 80 min | 83.99 | 83.35 | 84.51 | dB |
 | Lowest voltage across the trim legs (project row) | 0.1 min | 0.525 | 0.308 | 0.768 | V |
 
-Beyond the three corners, `make crossings` ran the short benches at ss and ff at 70 C on 1.62 V, sf and fs at 1.8 V, and ss and ff with the passives' corners swapped. Every row held there. The thinnest margins are the tail headroom (0.171 V at ss_cold_rc_low), the open-loop gain (81.6 dB at ff_hot_low), the noise (3.81 uVrms at ff_hot_rc_high) and the phase margin (93.3 degrees at ff_hot_rc_high). Over 300 mismatch samples at tt, `make gain-mismatch` gave a mean gain of 39.90 dB with a sigma of 0.040 dB. Both runs predate the drawn bias and divider.
+Beyond the three corners, `make crossings` ran the short benches at 63 corners, every process at 0 C and 70 C on 1.62 V and 1.98 V with the passives typical, low and high, and sf and fs at 1.8 V and 27 C. Every row held at every one of them. The thinnest margins are the tail headroom (0.156 V at sf, 0 C, 1.62 V with the passives low), the open-loop gain (81.3 dB at fs, 70 C, 1.62 V with the passives low), the noise (3.86 uVrms at fs, 70 C, 1.62 V with the passives high) and the supply rejection from vss (63.8 dB at ff, 0 C, 1.62 V with the passives high). Over 300 mismatch samples at tt, `make gain-mismatch` gave a mean gain of 39.904 dB with a sigma of 0.035 dB.
 
 ![Gain against frequency](gain_mudprobe.png)
 
@@ -103,7 +104,7 @@ Noise density referred to the electrode over the recording band, transistors and
 
 ## Trim procedure
 
-The code sets the nb current of the replica diode, and R_p falls as the code rises. A step moves the low corner by 31% between codes 0 and 1 and by 10% between codes 6 and 7, and by 13% to 14% next to the untrimmed code. The corner's ratio between codes hardly changes with the process corner, so one measurement at the untrimmed code picks the code.
+The code sets the nb current of the replica diode, and R_p falls as the code rises. A step moves the low corner by 31% between codes 0 and 1 and by 9.7% between codes 6 and 7, and by 13% to 14% next to the untrimmed code (trim bench of the whole run, tt). The corner's ratio between codes hardly changes with the process corner, so one measurement at the untrimmed code picks the code.
 
 1. Hold settle_n low through power-up as above, set code 4 and release settle_n.
 2. Measure the gain at 1 kHz and find the frequency below it at which the gain is 3 dB lower. This is f4.
@@ -116,36 +117,36 @@ Low corner at every code and corner, from the trim bench of the whole run (Hz):
 |---|---|---|---|---|
 | 0 | 1.490 | 1.254 | 1.801 | 0.463 |
 | 1 | 1.953 | 1.655 | 2.336 | 0.607 |
-| 2 | 2.392 | 2.037 | 2.842 | 0.744 |
-| 3 | 2.827 | 2.418 | **3.333** | 0.879 |
-| 4 | **3.216** | 2.749 | 3.786 | 1 |
-| 5 | 3.626 | **3.115** | 4.246 | 1.127 |
-| 6 | 4.019 | 3.463 | 4.686 | 1.250 |
-| 7 | 4.411 | 3.815 | 5.119 | 1.371 |
+| 2 | 2.392 | 2.036 | 2.841 | 0.744 |
+| 3 | 2.826 | 2.417 | **3.333** | 0.879 |
+| 4 | **3.215** | 2.748 | 3.785 | 1 |
+| 5 | 3.625 | **3.114** | 4.245 | 1.127 |
+| 6 | 4.019 | 3.462 | 4.685 | 1.250 |
+| 7 | 4.410 | 3.814 | 5.118 | 1.372 |
 
-The bold entries are the codes that the trim search picks. The ratios at ss_cold and ff_hot differ from those at tt by 1.4% at most for codes 1 to 7 and by 2.7% at code 0. The trim search in the benches does the same by simulation. It runs every code and picks the one nearest 3.2 Hz. At the three corners the trimmed corner lies within 4.2% of 3.2 Hz, and the untrimmed spread is 2.75 to 3.79 Hz.
+The bold entries are the codes that the trim search picks. The ratios at ss_cold and ff_hot differ from those at tt by 1.6% at most for codes 1 to 7 (ff_hot, code 1) and by 2.7% at code 0. The trim search in the benches does the same by simulation. It runs every code and picks the one nearest 3.2 Hz. At the three corners the trimmed corner lies within 4.2% of 3.2 Hz, and the untrimmed spread is 2.75 to 3.79 Hz.
 
-Mismatch moves the corner further, because R_p follows the replica current of each channel. Over 30 fixed-seed mismatch samples at each extreme corner (trim mismatch), the trimmed corner lies between 3.02 and 3.35 Hz at ss_cold, where the search picks codes 4 to 6, and between 2.97 and 3.45 Hz at ff_hot, where it picks codes 2 and 3. That is 7.9% from 3.2 Hz at worst, well inside the specification's window of 1 to 10 Hz.
+Mismatch moves the corner further, because R_p follows the replica current of each channel. Over 30 fixed-seed mismatch samples at each extreme corner (trim mismatch), the trimmed corner lies between 3.02 and 3.34 Hz at ss_cold, where the search picks codes 4 to 6, and between 2.97 and 3.45 Hz at ff_hot, where it picks codes 2 and 3. That is 7.9% from 3.2 Hz at worst, well inside the specification's window of 1 to 10 Hz.
 
 The trim acts on the low corner alone. It changes neither gain nor offset.
 
 ## Error budget
 
-Each term comes from the parameters that the model bench extracted from the block runs of the whole run (model_parameters.spice at each corner), through the model's equations. The sum of the gain terms agrees with the transistors' ac gain within 0.001 dB.
+Each term comes from the parameters that the model bench extracted from the block runs of the whole run (model_parameters.spice at each corner), through the model's equations. The sum of the gain terms agrees with the transistors' ac gain within 0.002 dB.
 
 ### Gain at 1 kHz
 
 | Term | Block | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|---|
 | 1/beta of the divider ratio | divider | 40.000 | 40.000 | 40.000 | dB |
-| Loop gain, 1/(1 + 1/(A0 beta)) | op-amp with its load | -0.062 | -0.065 | -0.061 | dB |
-| Closed-loop high corner at 1 kHz | op-amp | -0.014 | -0.025 | -0.008 | dB |
+| Loop gain, 1/(1 + 1/(A0 beta)) | op-amp with its load | -0.055 | -0.059 | -0.052 | dB |
+| Closed-loop high corner at 1 kHz | op-amp | -0.015 | -0.026 | -0.008 | dB |
 | Electrode against C_in, 1 nF/(1 nF + C_in) | op-amp and clamp | -0.005 | -0.005 | -0.006 | dB |
 | Reference's 10 ohm in series with R1 | surroundings | -0.018 | -0.016 | -0.020 | dB |
-| Sum | | 39.901 | 39.889 | 39.905 | dB |
-| Transistors, ac bench | | 39.901 | 39.890 | 39.904 | dB |
+| Sum | | 39.908 | 39.895 | 39.915 | dB |
+| Transistors, ac bench | | 39.907 | 39.894 | 39.913 | dB |
 
-Mismatch adds 0.12 dB at 3 sigma (gain mismatch run), so the gain stays within 0.25 dB of 40 dB against the specification's 0.7 dB. The reference's source resistance counts in the gain because R1 returns to vref. A column reference of 100 ohm would cost 0.18 dB.
+Mismatch adds 0.104 dB at 3 sigma (gain mismatch run), so the gain stays within 0.22 dB of 40 dB at every corner and crossing against the specification's 0.7 dB. The reference's source resistance counts in the gain because R1 returns to vref. By the same equation on the whole run's cards, a column reference of 100 ohm would cost 0.17 dB at tt, 0.16 dB at ss_cold and 0.20 dB at ff_hot, with R1 of 4.9, 5.4 and 4.3 kohm.
 
 ### Low corner
 
@@ -153,32 +154,39 @@ Mismatch adds 0.12 dB at 3 sigma (gain mismatch run), so the gain stays within 0
 |---|---|---|---|
 | Code picked | 4 | 5 | 3 |
 | R_p at that code, clamp block run | 49.2 Mohm | 50.7 Mohm | 47.5 Mohm |
-| C_in of op-amp and clamp, block runs | 0.60 pF | 0.56 pF | 0.70 pF |
+| C_in of op-amp and clamp, block runs | 0.58 pF | 0.52 pF | 0.66 pF |
 | 1/(2 pi R_p (1 nF + C_in)) | 3.23 Hz | 3.14 Hz | 3.35 Hz |
-| Transistors, trim bench | 3.216 Hz | 3.115 Hz | 3.333 Hz |
+| Transistors, trim bench | 3.215 Hz | 3.114 Hz | 3.333 Hz |
 
-The trim's step leaves at most half a step of error next to 3.2 Hz, about 7%, and C_in moves the corner by under 0.1%. R_p mismatch between channels has not been run.
+The trim's step leaves at most half a step of error next to 3.2 Hz, about 7%, and C_in moves the corner by under 0.1%. Mismatch between channels moves R_p further. Over 30 fixed-seed samples at each extreme corner the trimmed corner lies between 2.97 and 3.45 Hz, at most 7.9% from 3.2 Hz (trim mismatch), because each channel's replica current sets its own R_p.
 
 ### Noise, 300 Hz to 7.5 kHz, referred to the electrode
 
+The noise bench refers each device's noise to the electrode and groups it by cell and, within the op-amp, by device type (whole run). The shares add up to the total as root sum of squares.
+
 | Source | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Divider, 4kT R1 R2/(R1 + R2) | 0.76 | 0.77 | 0.76 | uVrms |
-| Op-amp and bias, the rest of the amplifier's fit | 3.40 | 3.52 | 3.30 | uVrms |
-| of which flicker (slope 0.85) | 1.72 | 1.81 | 1.63 | uVrms |
-| Clamp R_p, 4kT/R_p into 1 nF | 0.17 | 0.16 | 0.18 | uVrms |
-| Root sum of squares | 3.48 | 3.61 | 3.40 | uVrms |
-| Transistors, noise bench | 3.41 | 3.56 | 3.35 | uVrms |
+| Op-amp | 3.26 | 3.41 | 3.17 | uVrms |
+| of which NMOS mirror, load and driver | 2.70 | 2.89 | 2.55 | uVrms |
+| of which their thermal part | 2.30 | 2.47 | 2.18 | uVrms |
+| of which their flicker part | 1.40 | 1.50 | 1.32 | uVrms |
+| of which lvt input pair | 1.83 | 1.82 | 1.88 | uVrms |
+| of which pfet_01v8 tail and second-stage sources | 0.06 | 0.07 | 0.06 | uVrms |
+| Divider | 0.76 | 0.77 | 0.76 | uVrms |
+| Bias | 0.54 | 0.63 | 0.48 | uVrms |
+| Clamp | 0.13 | 0.12 | 0.16 | uVrms |
+| Surroundings (sampling switch, reference's 10 ohm, pin resistors, bias monitor) | 0.03 | 0.03 | 0.04 | uVrms |
+| Total, in_uvrms | 3.39 | 3.56 | 3.30 | uVrms |
 
-The amplifier's noise is fitted as white plus flicker to its input-referred density from 1 Hz to 10 kHz in the closed-loop block run, with a largest error of 1.7%. The split between op-amp and divider takes the divider's resistance from its block run and assumes its thermal noise alone. The op-amp's share has not been split between its devices.
+The op-amp's NMOS dominate, mostly by their thermal noise, since each mirror leg is a stack of two L = 20 um units. The model's fit of the amplifier's closed-loop input noise, white plus flicker of slope 0.85 from 1 Hz to 10 kHz, lies within 3.3% of the block run.
 
 ### Offset
 
 | Source | Value | Run |
 |---|---|---|
-| Systematic input offset | 2.5 uV at tt, 5.4 uV at ss_cold, 0.8 uV at ff_hot | closed-loop block run of the whole run |
-| Random input offset, sigma | 0.298 mV | offset bench, 30 samples at tt, whole run |
-| Output rest, 3 sigma | vref +/- 89 mV | 100 times the input offset |
+| Systematic input offset | 1.0 uV at tt, 3.5 uV at ss_cold, -0.6 uV at ff_hot | closed-loop block run of the whole run |
+| Random input offset, sigma | 0.180 mV | offset bench, 30 samples at tt, whole run |
+| Output rest, 3 sigma | vref +/- 54 mV | 100 times the input offset |
 
 The trim does not act on offset.
 
@@ -188,27 +196,41 @@ Every cell is drawn, and the channel macro mudprobe places the four as instances
 
 | Cell | Area | Size |
 |---|---|---|
-| mudprobe_opamp | 23918 um2 | 167.6 x 142.7 um |
-| mudprobe_clamp | 6383 um2 | 85.4 x 74.8 um |
+| mudprobe_opamp | 44285 um2 | 167.6 x 264.2 um |
+| mudprobe_clamp | 6654 um2 | 87.9 x 75.7 um |
 | mudprobe_bias | 4756 um2 | 67.6 x 70.4 um |
 | mudprobe_divider | 7922 um2 | 99.6 x 79.6 um |
-| mudprobe, the channel macro | 55600 um2 | 177.6 x 313.0 um |
+| mudprobe, the channel macro | 77733 um2 | 178.5 x 435.4 um |
 
-The four cells add up to 42979 um2. The macro is 29% larger, for its supply straps, the gaps that carry the signal straps and a top row that holds the divider alone. The earlier estimate of 0.040 to 0.045 mm2 for the channel counted the cells alone, from the device area of the then undrawn bias and divider, and the drawn macro comes to 0.056 mm2.
+The four cells add up to 63617 um2. The macro is 22% larger, for its supply straps, the gaps that carry the signal straps and a top row that holds the divider alone. The op-amp and clamp come to 0.0509 mm2 against the project's budget of 0.03 mm2 for the core. The input pair's 16 units of W = 48 um a side and the NMOS array's W = 16 um units take most of it, and doc/failures.rst gives the crossings that set both.
 
-The op-amp sits at the bottom of the macro with its pins on its top edge, the clamp and bias stand above it, and the divider, turned upside down so that its pins face them, is on top. vss runs up the left edge and vdd up the right edge, each on a 2.5 um met4 strap over the whole height, so channels stacked in a column share both. The LEF abstract (build/lef/mudprobe.lef, written by Magic from the GDS) covers all other metal as obstruction.
+Each n-well of the op-amp and the clamp lies inside a closed p-tap ring on vss, which shields it from substrate current of the neighbouring logic and which tests/test_layout.py checks on the built GDS.
 
-| Pin | Layer | Edge | Centre from the bottom |
-|---|---|---|---|
-| vss | met4 | left, strap | whole height |
-| vdd | met4 | right, strap | whole height |
-| in | met3 | left | 146.2 um |
-| trim0 | met2 | left | 146.8 um |
-| trim1 | met2 | left | 146.0 um |
-| trim2 | met2 | left | 145.2 um |
-| settle_n | met2 | left | 169.5 um |
-| vref | met3 | left | 184.3 um |
-| out | met3 | right | 146.2 um |
+The op-amp sits at the bottom of the macro with its pins on its top edge, the clamp and bias stand above it, and the divider, turned upside down so that its pins face them, is on top. vss runs up the left edge and vdd up the right edge, each on a 2.5 um met4 strap over the whole height. The LEF abstract (build/lef/mudprobe.lef, written by Magic from the GDS) gives both as pins along the straps' full length, with USE GROUND and USE POWER, gives every signal pin its direction, and covers all other metal as obstruction.
+
+| Pin | Layer | Edge | Centre from the bottom | LEF |
+|---|---|---|---|---|
+| vss | met4 | left, strap | the whole height, 0 to 435.4 um | INOUT, USE GROUND |
+| vdd | met4 | right, strap | the whole height, 0 to 435.4 um | INOUT, USE POWER |
+| in | met3 | left | 267.7 um | INPUT |
+| trim0 | met2 | left | 268.3 um | INPUT |
+| trim1 | met2 | left | 267.5 um | INPUT |
+| trim2 | met2 | left | 266.7 um | INPUT |
+| settle_n | met2 | left | 291.0 um | INPUT |
+| vref | met3 | left | 305.8 um | INPUT |
+| out | met3 | right | 267.7 um | OUTPUT |
+
+### Tiling
+
+Channels tile in a column. Stacked at the macro's height of 435.405 um, upright or flipped about the x axis as the LEF's SYMMETRY X allows, they share the vss and vdd straps and join nothing else. Side by side, macros need a gap of at least 0.3 um, the met3 and met4 spacing of their edge pins and straps. Abutted, one macro's vdd strap would short the next one's vss and its out the next one's in. A flow that routes in, vref, trim0 to trim2 and settle_n on the left or out on the right needs its own tracks there in addition. Mirroring about the y axis is not allowed, since it would bring two outs together.
+
+| Tiling | Errors, kit's KLayout deck | Metal joined across the two macros |
+|---|---|---|
+| Column, second macro at y = 435.405 um | 0 | vdd and vss on met4 |
+| Column, second macro flipped about the x axis | 0 | vdd and vss on met4 |
+| Row, second macro 0.3 um to the right | 0 | none |
+
+These come from `make tiling` (runs/tiling.md).
 
 ![Channel macro](layout_mudprobe.png)
 
@@ -232,20 +254,20 @@ Without settle_n, only the clamp pulls `in` to vref (settle bench, whole run, ti
 
 | Event | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Electrode step of -200 mV | 430 ms | 524 ms | 346 ms |
-| Electrode step of +200 mV | 192 ms | 219 ms | 168 ms |
-| Power-up from 0 V with the electrode at 0 V | 1336 ms | 1525 ms | 1120 ms |
+| Electrode step of -200 mV | 431 ms | 525 ms | 346 ms |
+| Electrode step of +200 mV | 193 ms | 220 ms | 169 ms |
+| Power-up from 0 V with the electrode at 0 V | 1335 ms | 1522 ms | 1120 ms |
 
 With settle_n pulsed low for 1 ms from the moment of a 200 mV electrode step, the switch carries the charge instead. The recovery bench times the sampled output from the step until it last leaves a 1 mV band around its rest, release included (characterisation):
 
 | Step | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -200 mV | 104.7 us | 142.0 us | 76.7 us |
-| +200 mV | 116.4 us | 183.9 us | 87.3 us |
+| -200 mV | 115.5 us | 193.2 us | 86.6 us |
+| +200 mV | 110.3 us | 150.3 us | 76.5 us |
 
-The switch's on-resistance sets the pace, 3.0 kohm at tt, 5.3 kohm at ss_cold and 2.3 kohm at ff_hot with the electrode's 1 nF (r_settle of the model bench), and the release itself moves the output by under 1 mV. The pulse of 1 ms therefore leaves a margin of five or more.
+The switch's on-resistance sets the pace, 3.0 kohm at tt, 5.3 kohm at ss_cold and 2.3 kohm at ff_hot with the electrode's 1 nF (r_settle of the model bench). The recovery time counts the release too, since the output must stay in the band after it. The pulse of 1 ms therefore leaves a margin of five or more.
 
-The channel's loop has 93.9 degrees of phase margin at worst (stability bench) and 93.3 degrees over the crossings. The op-amp alone needs a closed-loop gain of 21.5 dB (12) or more for 60 degrees of margin under resistive feedback. The openloop bench of the op-amp's cell run prints min_gain_60deg_db of 19.5 dB at tt, 17.8 dB at ss_cold and 21.5 dB at ff_hot. It must not be used as a follower, whose phase margin is -7.7 degrees at ff_hot.
+The channel's loop has 95.1 degrees of phase margin at worst (stability bench, whole run) and 94.1 degrees over the crossings. The op-amp alone needs a closed-loop gain of 23.9 dB (16) or more for 60 degrees of margin under resistive feedback. The openloop bench of the op-amp's cell run writes min_gain_60deg_db of 22.1 dB at tt, 20.4 dB at ss_cold and 23.9 dB at ff_hot to its logs (build/signoff/opamp/spec/openloop/CORNER/run.log). It must not be used as a follower, whose phase margin is -11.6 degrees at ff_hot in the same log.
 
 ## Distortion and noise efficiency
 
@@ -253,24 +275,24 @@ The distortion bench starts from the operating point and drives the electrode wi
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Distortion at 1 mVpp | 0.0013% | 0.0018% | 0.0011% |
-| Distortion at 5 mVpp | 0.0083% | 0.011% | 0.0058% |
-| Distortion at 10 mVpp | 0.045% | 0.103% | 0.028% |
-| Largest input with distortion under 1% | 14.3 mVpp | 12.7 mVpp | 15.3 mVpp |
+| Distortion at 1 mVpp | 0.0023% | 0.0031% | 0.0018% |
+| Distortion at 5 mVpp | 0.013% | 0.017% | 0.0092% |
+| Distortion at 10 mVpp | 0.046% | 0.102% | 0.028% |
+| Largest input with distortion under 1% | 14.5 mVpp | 12.8 mVpp | 16.0 mVpp |
 
-The output swing sets the largest input, since 12.7 mVpp at ss_cold is 1.27 Vpp around vref on a 1.62 V supply.
+The output swing sets the largest input, since 12.8 mVpp at ss_cold is 1.28 Vpp around vref on a 1.62 V supply.
 
 The noise efficiency factor compares the channel's input noise with that of a lone bipolar transistor at the same supply current,
 
 NEF = v_ni sqrt(2 I_tot / (pi U_T 4kT BW)),
 
-with v_ni the input-referred noise over 300 Hz to 7.5 kHz from the noise bench, I_tot the supply current from the tran bench's power, U_T = kT/q and BW = 7.2 kHz (characterisation).
+with v_ni the input-referred noise over 300 Hz to 7.5 kHz, I_tot the channel's supply current, U_T = kT/q and BW = 7.2 kHz. The noise bench prints it at every corner from its own noise and supply current (whole run). Its noise runs on to 7.54 kHz, so the factor reads 0.3% high.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Input-referred noise | 3.41 uVrms | 3.56 uVrms | 3.35 uVrms |
+| Input-referred noise | 3.39 uVrms | 3.56 uVrms | 3.30 uVrms |
 | Supply current | 20.7 uA | 16.4 uA | 27.6 uA |
-| Noise efficiency factor | 7.06 | 7.18 | 6.98 |
+| Noise efficiency factor | 7.01 | 7.19 | 6.88 |
 
 ## Behavioural model
 
@@ -292,19 +314,19 @@ The model bench (`python3 -m mudprobe.model`, the model bench of the whole run) 
 | Parameter | Meaning | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | rp | clamp resistance at the picked code (ohm) | 49.2e6 | 50.7e6 | 47.5e6 |
-| cin | capacitance from in to vref (F) | 0.497e-12 | 0.435e-12 | 0.585e-12 |
-| c_vdd, c_vss | capacitance from each rail to in, with its sign (F) | 56e-15, 57e-15 | 67e-15, 54e-15 | 54e-15, 58e-15 |
+| cin | capacitance from in to vref (F) | 0.576e-12 | 0.524e-12 | 0.656e-12 |
+| c_vdd, c_vss | capacitance from each rail to in, with its sign (F) | 97e-15, 93e-15 | 115e-15, 86e-15 | 92e-15, 97e-15 |
 | r_settle | settle switch's on-resistance, clamp block run with settle_n low (ohm) | 3.02e3 | 5.27e3 | 2.25e3 |
 | beta | divider ratio | 0.0100 | 0.0100 | 0.0100 |
 | r_divider | divider resistance (ohm) | 488e3 | 545e3 | 430e3 |
-| a0 | op-amp gain at 1 Hz | 13974 | 13264 | 14182 |
-| gbw | gain-bandwidth at the loop's crossover (Hz) | 1.594e6 | 1.236e6 | 2.084e6 |
-| f_second | second pole from the phase at the crossover (Hz) | 271e3 | 256e3 | 285e3 |
-| vos | systematic input offset (V) | 2.5e-6 | 5.4e-6 | 0.8e-6 |
-| noise_white | white density (V^2/Hz) | 1.27e-15 | 1.35e-15 | 1.23e-15 |
-| noise_flicker, noise_exponent | flicker density at 1 Hz (V^2/Hz) and slope | 3.03e-13, 0.85 | 3.35e-13, 0.85 | 2.71e-13, 0.85 |
-| gain_vdd, tau_vdd | vdd to out, in phase and derivative (s) | -1.4e-4, 8.1e-7 | -1.1e-3, 9.5e-7 | 2.5e-6, 6.8e-7 |
-| gain_vss, tau_vss | vss to out, in phase and derivative (s) | 3.5e-3, 7.7e-6 | 5.6e-3, 1.0e-5 | 2.2e-3, 5.7e-6 |
+| a0 | op-amp gain at 1 Hz | 15827 | 14708 | 16800 |
+| gbw | gain-bandwidth at the loop's crossover (Hz) | 1.553e6 | 1.196e6 | 2.055e6 |
+| f_second | second pole from the phase at the crossover (Hz) | 198e3 | 184e3 | 213e3 |
+| vos | systematic input offset (V) | 1.0e-6 | 3.5e-6 | -0.6e-6 |
+| noise_white | white density (V^2/Hz) | 1.30e-15 | 1.40e-15 | 1.23e-15 |
+| noise_flicker, noise_exponent | flicker density at 1 Hz (V^2/Hz) and slope | 2.10e-13, 0.85 | 2.35e-13, 0.85 | 1.85e-13, 0.85 |
+| gain_vdd, tau_vdd | vdd to out, in phase and derivative (s) | 7.9e-5, 1.04e-6 | -3.5e-4, 1.27e-6 | 1.1e-4, 8.5e-7 |
+| gain_vss, tau_vss | vss to out, in phase and derivative (s) | 3.4e-3, 7.3e-6 | 5.6e-3, 9.6e-6 | 2.1e-3, 5.3e-6 |
 | vdd_nominal | supply of the corner (V) | 1.8 | 1.62 | 1.98 |
 
 ### Model against transistors
@@ -313,14 +335,14 @@ The model runs in the same electrode fixture as the transistors, at the same cod
 
 | Figure | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz (dB) | 39.9005 | 39.9012 | 39.8891 | 39.8898 | 39.9047 | 39.9044 |
-| Low corner (Hz) | 3.2157 | 3.2159 | 3.1151 | 3.1153 | 3.3333 | 3.3333 |
-| High corner (Hz) | 17139 | 17352 | 13187 | 13230 | 22729 | 22856 |
-| Noise, 300 Hz to 7.5 kHz (uVrms) | 3.427 | 3.414 | 3.553 | 3.556 | 3.339 | 3.345 |
-| Supply rejection from vdd (dB) | 82.78 | 82.95 | 82.05 | 82.13 | 83.34 | 83.52 |
-| Supply rejection from vss (dB) | 66.14 | 66.15 | 63.78 | 63.74 | 68.70 | 68.64 |
+| Gain at 1 kHz (dB) | 39.9062 | 39.9070 | 39.8933 | 39.8940 | 39.9131 | 39.9128 |
+| Low corner (Hz) | 3.2150 | 3.2153 | 3.1141 | 3.1143 | 3.3330 | 3.3329 |
+| High corner (Hz) | 17029 | 17258 | 12972 | 13006 | 22942 | 23087 |
+| Noise, 300 Hz to 7.5 kHz (uVrms) | 3.392 | 3.393 | 3.539 | 3.558 | 3.278 | 3.299 |
+| Supply rejection from vdd (dB) | 78.81 | 78.96 | 77.57 | 77.63 | 79.56 | 79.69 |
+| Supply rejection from vss (dB) | 66.50 | 66.46 | 64.13 | 64.03 | 69.09 | 68.94 |
 
-The model's high corner lies 0.3% to 1.2% below the transistors'.
+The model's high corner lies 0.3% to 1.3% below the transistors'.
 
 ### Use in ngspice
 
@@ -380,8 +402,8 @@ Channels that share one column reference cross into each other through its sourc
 
 | Reference source resistance | Gain of channel 0 at 1 kHz | Worst crosstalk into the other 15 |
 |---|---|---|
-| 1 ohm | 39.916 dB | -73.97 dB |
-| 10 ohm | 39.901 dB | -54.20 dB |
-| 100 ohm | 39.785 dB | -36.25 dB |
+| 1 ohm | 39.922 dB | -73.96 dB |
+| 10 ohm | 39.907 dB | -54.20 dB |
+| 100 ohm | 39.791 dB | -36.25 dB |
 
 The crosstalk is the same into every channel and follows the source resistance over R1, about 4.9 kohm. It lies 0.4 dB under that ratio at 10 ohm, mostly because the other channels' outputs return part of the disturbance to vref. Each tenfold lower source resistance gains about 20 dB. The reference's resistance also costs the driven channel gain, 0.13 dB at 100 ohm against 1 ohm, less than a lone channel would lose for the same reason.

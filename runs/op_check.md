@@ -25,7 +25,7 @@ python3 layout/divider.py build/gds
 python3 layout/channel.py build/gds
 GDS=build/gds/mudprobe.gds LEF=build/lef/mudprobe.lef magic -dnull -noconsole -rcfile /opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl > build/lef/mudprobe.log 2>&1 || { cat build/lef/mudprobe.log; exit 1; }
 openvaf model/mudprobe.va -o build/model/mudprobe.osdi
-Finished building mudprobe.va in 0.20s
+Finished building mudprobe.va in 0.13s
 $ signoff sim signoff/mudprobe.toml ac --corner tt -j 2
 ac tt: gain_db=39.907, f_high_hz=17102
 row gain_1k, met: 39.90669 dB (at least 39.3, at most 40.7) at tt
@@ -59,7 +59,7 @@ python3 layout/divider.py build/gds
 python3 layout/channel.py build/gds
 GDS=build/gds/mudprobe.gds LEF=build/lef/mudprobe.lef magic -dnull -noconsole -rcfile /opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl > build/lef/mudprobe.log 2>&1 || { cat build/lef/mudprobe.log; exit 1; }
 openvaf model/mudprobe.va -o build/model/mudprobe.osdi
-Finished building mudprobe.va in 0.15s
+Finished building mudprobe.va in 0.13s
 $ signoff sim signoff/mudprobe.toml ac --corner tt -j 2
 ac tt: ngspice: Error:  level equals what?.; see build/signoff/mudprobe.sim.ac/spec/ac/tt/run.log
 row gain_1k, not measured: 1 of 1 runs gave no value: at tt, ngspice: Error:  level equals what?.; see build/signoff/mudprobe.sim.ac/spec/ac/tt/run.log

@@ -199,32 +199,17 @@ def test_missing_bench_devices_fail(tmp_path):
     assert_failed(run_post(tmp_path), "no device of the bench")
 
 
-def test_silent_cell_fails(tmp_path):
+@pytest.mark.parametrize("name, sources, message", [
+    (CLAMP_LVT, {"id": 0.0, "1overf": 0.0}, "make no noise"),
+    (".m.xdut.xspare.x0.msky130_fd_pr__nfet_01v8", {"id": 1.0, "1overf": 0.0}, "none of its cells"),
+    (".m.xdut.xopamp.x9.msky130_fd_pr__nfet_01v8_lvt", {"id": 1.0, "1overf": 0.0}, "none of nfet_01v8"),
+    (OPAMP_NMOS, {"id": 2.0, "rd": 0.1}, "has no 1overf source"),
+], ids=["silent cell", "device of no cell", "op-amp device of another type", "op-amp NMOS without flicker"])
+def test_wrong_device_fails(tmp_path, name, sources, message):
     devices = channel()
-    devices[CLAMP_LVT] = {"id": 0.0, "1overf": 0.0}
+    devices[name] = sources
     write_raw(tmp_path, devices)
-    assert_failed(run_post(tmp_path), "make no noise")
-
-
-def test_device_of_no_cell_in_the_channel_fails(tmp_path):
-    devices = channel()
-    devices[".m.xdut.xspare.x0.msky130_fd_pr__nfet_01v8"] = {"id": 1.0, "1overf": 0.0}
-    write_raw(tmp_path, devices)
-    assert_failed(run_post(tmp_path), "none of its cells")
-
-
-def test_opamp_device_of_another_type_fails(tmp_path):
-    devices = channel()
-    devices[".m.xdut.xopamp.x9.msky130_fd_pr__nfet_01v8_lvt"] = {"id": 1.0, "1overf": 0.0}
-    write_raw(tmp_path, devices)
-    assert_failed(run_post(tmp_path), "none of nfet_01v8")
-
-
-def test_opamp_nmos_without_flicker_fails(tmp_path):
-    devices = channel()
-    devices[OPAMP_NMOS] = {"id": 2.0, "rd": 0.1}
-    write_raw(tmp_path, devices)
-    assert_failed(run_post(tmp_path), "has no 1overf source")
+    assert_failed(run_post(tmp_path), message)
 
 
 def test_missing_source_fails(tmp_path):

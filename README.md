@@ -60,7 +60,7 @@ Each cell is drawn by its own short klayout.db script in layout/ (opamp.py, clam
 |---|---|---|---|---|
 | mudprobe_opamp | 44285 um2 (167.6 x 264.2 um) | input pair as four rows of eight units in ABBAABBA over BAABBAAB, a dummy row above and below and a dummy gate at each row end, in one n-well on tail with a tap strip between rows; diode and load legs on one centroid in the middle column of the NMOS array, with the driver legs beside them and dummy units at the row ends; the 38 x 38 um MIM over the NMOS array; a p-tap ring on vss around the pair's well and the load sources' well | open_loop_gain, 83.35 dB at ss_cold (80 dB min) | signoff/opamp.toml |
 | mudprobe_clamp | 6654 um2 (87.9 x 75.7 um) | Mp and replica units as a checkerboard of one centroid in a 7 x 9 array with a ring of dummies, all in one n-well on vref with a tap strip under every row, inside a p-tap ring on vss; the nb legs in one row inside a p+ guard ring | clamp_f_low, 2.75 to 3.79 Hz at code 4 (1 to 10 Hz) | signoff/clamp.toml |
-| mudprobe_bias | 4756 um2 (67.6 x 70.4 um) | the 16 degenerated and 4 diode units as four rows of a degenerated pair, a diode unit and a second pair between dummies, the diode units in the middle column so both sets share the array's centre; the pb and nb mirror units side by side on one diffusion in their n-well; R_B as ten res_high_po units in a row with a dummy at each end in a p-tap ring; the start-up devices and the two decoupling gates, each on its own diffusion beside an n-tap column | bias_startup, 24.1 us at ss_cold (100 us max) | signoff/bias.toml |
+| mudprobe_bias | 4756 um2 (67.6 x 70.4 um) | the 16 degenerated and 4 diode units as four rows of a degenerated pair, a diode unit and a second pair between dummies, the diode units in the middle column so both sets share the array's centre; the pb and nb mirror units side by side on one diffusion in their n-well; R_B as ten res_high_po units in a row with a dummy at each end in a p-tap ring; the start-up devices and the two decoupling gates, each on its own diffusion beside an n-tap column | bias_startup, 24.2 us at ss_cold (100 us max) | signoff/bias.toml |
 | mudprobe_divider | 7922 um2 (99.6 x 79.6 um) | the 100 units in three rows of 35 with R1 at the array's centre, a dummy at each end of every row and the spare places as dummies, R2 joined head to head through the array and over R1, all bodies on a p-tap ring tied to vss | divider_gain, 39.98 dB at every corner (39.95 to 40.05 dB) | signoff/divider.toml |
 | mudprobe, the channel macro | 77733 um2 (178.5 x 435.4 um) | the op-amp at the bottom, the clamp and bias above it, the divider turned upside down on top; vss and vdd on 2.5 um met4 straps up the left and right edges, signal straps on met2 to met5 | channel_gain, 39.89 dB at ss_cold (39.3 to 40.7 dB) | signoff/channel.toml |
 

@@ -201,7 +201,7 @@ A review of the drawn channel measured its layout and abstract, ran the crossing
      - runs/crossings.md, runs/gain_mismatch.md and runs/op_check.md, all four cells extracted.
      - delivered
    * - 24
-     - At fs, 70 C and 1.62 V, which the crossing list lacked, the op-amp's open-loop gain was 78.3 dB, and 76.9 dB with the passives low, against the project's 80 dB row, because the pair kept only 0.25 V across source and drain.
+     - At fs, 70 C and 1.62 V, which the crossing list lacked, the op-amp's open-loop gain was 78.3 dB, and 76.9 dB with the passives low, against the project's 80 dB row, because the pair kept only 0.25 V across source and drain (openloop bench, schematic). This is case 22 of the third round of the plan's review.
      - moderate
      - The NMOS mirror, load and driver units are W = 16 um in place of W = 8 um, which lowers the mirror's voltage (doc/failures.rst gives the three attempts).
      - `make crossings` at 63 corners, open_loop_gain 81.31 dB at worst, at fs, 70 C, 1.62 V with the passives low (runs/crossings.md, extracted).

@@ -205,7 +205,7 @@ The crossings at fs, 70 C and 1.62 V were added to the list after the first whol
 - Twenty driver legs in place of fourteen raised the second stage's gain by its current, but the worst crossing stayed at 79.4 dB, for 6 uA more.
 - NMOS units of W = 16 um in place of W = 8 um, at the same L = 20 um, lowered the diode's voltage at the same current. Every crossing then gave 82.35 dB or more. W = 12 um gave only 80.7 dB.
 
-The op-amp keeps the W = 16 um units. On the schematic at tt, ss_cold and ff_hot, the noise rose from 3.43, 3.55 and 3.35 uVrms to 3.54, 3.65 and 3.48 uVrms, and the phase margin stayed at 96 degrees. The op-amp grew from 23918 to 31965 um2.
+The op-amp keeps the W = 16 um units. On the schematic at tt, ss_cold and ff_hot, the noise rose from 3.43, 3.55 and 3.35 uVrms to 3.54, 3.65 and 3.48 uVrms, with the noise sweep that then ended at 7.2 kHz, and the phase margin stayed at 96 degrees. The op-amp grew from 23918 to 31965 um2 (`signoff run signoff/opamp.toml` before and after).
 
 MIM plate off its track after the mirror grew
 ---------------------------------------------
@@ -221,9 +221,24 @@ Before closing the corners we ran the openloop and tran benches at every process
 - Pair units of W = 72 um and L = 7 um gave 0.175 V, but the open-loop gain fell to 80.5 dB at fs, 70 C and 1.62 V with low passives.
 - Pair units of W = 48 um and L = 5 um gave 0.177 V, but the open-loop gain fell to 77.9 dB there.
 
-The pair is now 16 units of W = 48 um and L = 7 um a side. On the schematic at tt, ss_cold and ff_hot, the noise fell to 3.34, 3.48 and 3.23 uVrms, the high corner rose to 13.6 kHz at ss_cold, and the gain at 1 kHz moved by 0.002 dB. The op-amp grew to 44285 um2 (`signoff run signoff/opamp.toml`).
+The pair is now 16 units of W = 48 um and L = 7 um a side. On the schematic at tt, ss_cold and ff_hot, the noise fell to 3.34, 3.48 and 3.23 uVrms with the sweep that then ended at 7.2 kHz, the high corner rose to 13.6 kHz at ss_cold, and the gain at 1 kHz moved by 0.002 dB. The op-amp grew to 44285 um2 (`signoff run signoff/opamp.toml`).
 
 Noise band short of 7.5 kHz
 ---------------------------
 
 The noise bench and the model bench's channel runs swept 50 points a decade from 300 Hz with 7.5 kHz as the stop. ngspice ends such a sweep at its last point below the stop, 7.2 kHz, so in_uvrms and the model bench's noise figures left out the top 300 Hz of the band. Both sweeps now stop at 7.6 kHz, and their last point, 7.54 kHz, takes in the whole band and 0.5% more. At tt on the extracted channel the noise rose from 3.32 to 3.39 uVrms (`signoff sim signoff/mudprobe.toml noise --corner tt`).
+
+Noise shares integrated apart from ngspice
+------------------------------------------
+
+The noise bench's post script first integrated each device's output density itself, by the trapezoid rule over the sweep, and referred it to the electrode at each frequency's gain. Its shares then added up to 0.12% more than in_uvrms at tt, which ngspice integrates between points by a power law, and the script's own check of the sum failed. The bench now has ngspice write the integrated figures of each device with a points-per-summary, and the script only groups them, so the shares add up to in_uvrms within 1e-6.
+
+DRC report beside the tiling's input
+------------------------------------
+
+The first `make tiling` ran the kit's KLayout deck from the project's root with the report named build/tiling/NAME.lyrdb. The deck writes its report relative to the input's folder, so it tried build/tiling/build/tiling/, failed to save it, and the target found no report. The deck now runs inside build/tiling/ with plain file names.
+
+Long R_B drawing cut the mirror's well from vdd
+-----------------------------------------------
+
+The first drawing of the op-check's long R_B copy (tests/cases/fault_long_rb.patch) lifted the decoupling gates' ring above the bias mirror's ring, and the mirror's n-well lost its path to vdd. Extraction no longer matched the schematic, yet `signoff sim` simulated that netlist without a word and printed 154 uA of R_B current, since it runs no LVS. The patch now adds one met1 column that joins the two rings, and with it the copy's extracted bias matched its schematic when it was checked by hand. `make op-check` itself runs no LVS on its copies.

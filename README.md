@@ -50,7 +50,7 @@ settle_n must stay low until vref is within 1 mV of its final value, and for at 
 
 circuit/mudprobe.spice is the channel top, which only connects the four cells. The currents above are design values, which the sizes set, and no bench prints them block by block. The whole run prints the op-amp's own supply current in the openloop bench's log (18.5 uA at tt) and the channel's in the noise bench (20.7 uA at tt), and the power of 37.3 uW at tt in the tran bench (table below). Every MOS has junction areas. All four cells are drawn, so their wiring comes from extraction and no schematic carries estimated wire loads.
 
-The op-amp keeps 60 degrees of phase margin at closed-loop gains of 23.9 dB (16) and more. It runs at 40 dB in the channel and must not be used as a follower.
+The op-amp keeps 60 degrees of phase margin at closed-loop gains of 23.9 dB (16) and more, by the openloop logs of its extracted cell run (`signoff run signoff/opamp.toml`, ff_hot). It runs at 40 dB in the channel and must not be used as a follower.
 
 ## Layout
 
@@ -66,7 +66,7 @@ Each cell is drawn by its own short klayout.db script in layout/ (opamp.py, clam
 
 The areas are the figures area_um2 of `signoff run` on each configuration. The op-amp and clamp together come to 0.0509 mm2, 70% over the project's budget of 0.03 mm2 for the core. Most of the excess is the input pair, whose width was doubled to keep the tail's headroom at sf, 0 C and 1.62 V, and the wider NMOS units that hold the open-loop gain at fs, 70 C and 1.62 V (doc/failures.rst). The macro's 0.0777 mm2 is 22% more than its four cells, for the supply straps, the gaps that carry the signal straps and a top row that holds the divider alone.
 
-The macro's configuration lists the macro as its one cell, with the four cells' schematics, so signoff extracts it flat, runs both decks over the whole channel and matches it against the channel's schematic. Its LEF passes signoff's lef check. The macro's pins are labelled on metal at its edges, and the LEF gives each its direction and use.
+The macro's configuration lists the macro as its one cell, with the four cells' schematics, so signoff extracts it flat, runs both decks over the whole channel and matches it against the channel's schematic. Its LEF passes signoff's lef check. The macro's pins are labelled on metal at its edges, and the LEF gives each its direction and use. The table below is read from the built build/lef/mudprobe.lef.
 
 | Pin | Layer | Edge | Centre from the bottom | LEF |
 |---|---|---|---|---|

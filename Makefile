@@ -203,16 +203,15 @@ tiling: build
 		echo; echo "Rules and errors in each report of the kit's KLayout deck: $$counts."; \
 	} > runs/tiling.md; exit $$status
 
-# Distortion, recovery and noise efficiency at the three corners. The noise efficiency
-# factor is computed from the noise bench's input noise and the tran bench's power.
-CHARACTERISATION_BENCHES := thd recovery noise tran
+# Distortion, recovery and noise efficiency at the three corners. The noise bench's post
+# script prints the noise efficiency factor from its own noise and supply current.
+CHARACTERISATION_BENCHES := thd recovery noise
 
 characterisation: build
 	@mkdir -p build/logs; status=0; \
 	for bench in $(CHARACTERISATION_BENCHES); do \
 		$(SIGNOFF) sim sweeps/characterisation.toml $$bench > build/logs/characterisation_$$bench.txt 2>&1 || status=1; \
 	done; \
-	$(PYTHON) -m mudprobe.characterise nef build/logs/characterisation_noise.txt build/logs/characterisation_tran.txt > build/logs/characterisation_nef.txt 2>&1 || status=1; \
 	{ \
 		echo "# Characterisation"; echo; \
 		echo "Written by make characterisation, which copies what each command below printed."; \
@@ -220,8 +219,6 @@ characterisation: build
 			echo; echo "## $$bench"; \
 			$(call fenced,$(SIGNOFF) sim sweeps/characterisation.toml $$bench,build/logs/characterisation_$$bench.txt); \
 		done; \
-		echo; echo "## Noise efficiency factor"; \
-		$(call fenced,$(PYTHON) -m mudprobe.characterise nef build/logs/characterisation_noise.txt build/logs/characterisation_tran.txt,build/logs/characterisation_nef.txt); \
 	} > runs/characterisation.md; exit $$status
 
 # The operating-point check of the ac bench, on two copies of the project under

@@ -139,7 +139,7 @@ A review of the landed channel measured it at tt, ss_cold and ff_hot and found t
    * - 16
      - The datasheet lacked distortion, the largest clean input, recovery with a settle pulse and the noise efficiency factor.
      - minor
-     - bench/thd.spice fits the harmonics after removing the output's mean and drift, bench/recovery.spice pulses settle_n low for 1 ms after a 200 mV step, and mudprobe/characterise.py computes the noise efficiency factor from the noise and tran benches. tests/test_characterise.py tests the fit and the factor.
+     - bench/thd.spice fits the harmonics after removing the output's mean and drift, bench/recovery.spice pulses settle_n low for 1 ms after a 200 mV step, and the noise bench prints the noise efficiency factor from its own noise and supply current through mudprobe/characterise.py. tests/test_characterise.py tests the fit and the factor.
      - `make characterisation`, outside CI (runs/characterisation.md).
      - delivered
    * - 17

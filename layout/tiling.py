@@ -3,7 +3,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from devices import LABEL, LAYER
+from channel import ports
+from devices import LAYER
 
 # TILINGS
 # Channels stack in a column at the macro's height, upright or flipped about the x axis as the
@@ -22,24 +23,15 @@ def placements(width, height):
     }
 
 
-def labels(layout, cell, layer):
-    """The macro's labels on one metal, as (name, point) in database units."""
-    if layer not in LABEL:
-        return []
-    index = layout.find_layer(*LABEL[layer])
-    if index is None:
-        return []
-    found = []
-    for shape in cell.begin_shapes_rec(index).each():
-        if shape.shape().is_text():
-            text = shape.shape().text.transformed(shape.trans())
-            found.append((text.string, text.bbox().center()))
-    return found
+def spot(point, dbu):
+    """A region of one database unit around a label's place."""
+    return db.Region(db.DBox(point, point).enlarged(dbu, dbu).to_itype(dbu))
 
 
 def joins(layout, macro, placement):
-    """Labels on the metal that meets across two macros, the second at placement: the nets that the tiling joins."""
+    """The macro's pins on metal that meets across two macros, the second at placement."""
     moved = placement.to_itrans(layout.dbu)
+    pins = ports(macro)
     found = {}
     for layer in CONDUCTORS:
         index = layout.find_layer(*LAYER[layer])
@@ -50,8 +42,8 @@ def joins(layout, macro, placement):
         touching = mine.interacting(theirs)
         if touching.is_empty():
             continue
-        names = sorted({name for name, point in labels(layout, macro, layer)
-                        if touching.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count()})
+        names = sorted(name for name, (metal, _, point) in pins.items()
+                       if metal == layer and not touching.interacting(spot(point, layout.dbu)).is_empty())
         found[layer] = names or ["unlabelled metal"]
     return found
 

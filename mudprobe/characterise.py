@@ -1,8 +1,6 @@
 import math
 import os
-import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -26,8 +24,6 @@ AMPLITUDE_TOLERANCE = 0.02
 
 BAND_START_HZ = 300.0
 BAND_STOP_HZ = 7.5e3
-LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "mudprobe.limits.toml"
-FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 
 
 class MeasureError(Exception):
@@ -135,49 +131,6 @@ def nef(noise_vrms, current_a, temperature_c, band_hz=BAND_STOP_HZ - BAND_START_
     return noise_vrms * math.sqrt(2 * current_a / (math.pi * thermal_voltage * 4 * BOLTZMANN * temperature * band_hz))
 
 
-def printed_figures(text, bench, figure):
-    """Each corner's value of one figure from signoff's lines 'BENCH CORNER: name=value, ...'.
-
-    Where a bench prints a range over its 'at' values, the larger end is taken.
-    """
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match or match.group(1) != bench or match.group(2) == "mismatch":
-            continue
-        for item in match.group(3).split(", "):
-            name, _, value = item.partition("=")
-            if name != figure:
-                continue
-            try:
-                values[match.group(2)] = max(float(end) for end in value.split(".."))
-            except ValueError:
-                raise MeasureError(f"{bench} {match.group(2)}: {figure} reads '{value}'") from None
-    if not values:
-        raise MeasureError(f"no {bench} line prints {figure}")
-    return values
-
-
-def corners(limits=LIMITS):
-    table = tomllib.loads(Path(limits).read_text())
-    return {corner["name"]: corner for corner in table["corner"]}
-
-
-def nef_lines(noise_text, tran_text, limits=LIMITS):
-    noise = printed_figures(noise_text, "noise", "in_uvrms")
-    power = printed_figures(tran_text, "tran", "power_uw")
-    lines = []
-    for name, corner in corners(limits).items():
-        if name not in noise or name not in power:
-            continue
-        current = power[name] * 1e-6 / corner["vdd"]
-        factor = nef(noise[name] * 1e-6, current, corner["temp"])
-        lines.append(f"nef {name}: in_uvrms={noise[name]:.3f}, supply_ua={current * 1e6:.2f}, nef={factor:.2f}")
-    if not lines:
-        raise MeasureError("no corner has both a noise and a power figure")
-    return lines
-
-
 def main(arguments):
     try:
         if arguments[:1] == ["thd"]:
@@ -186,11 +139,8 @@ def main(arguments):
                 raise MeasureError("SIGNOFF_DIR is not set; signoff runs this after the thd deck")
             for name, value in thd_figures(thd_runs(folder)).items():
                 print(f"{name} = {value:.6g}")
-        elif arguments[:1] == ["nef"] and len(arguments) == 3:
-            noise_text, tran_text = (Path(path).read_text() for path in arguments[1:])
-            print("\n".join(nef_lines(noise_text, tran_text)))
         else:
-            raise MeasureError("usage: python3 -m mudprobe.characterise thd | nef NOISE_LOG TRAN_LOG")
+            raise MeasureError("usage: python3 -m mudprobe.characterise thd")
     except (MeasureError, raw.RawFileError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -75,6 +75,11 @@ def deck_head(title, settings):
 
 # OPERATING POINT
 
+def bias_check(mark):
+    """Deck lines that print the R_B current at the operating point under a check mark."""
+    return f'let rb_current = {RB_CURRENT}\necho "{mark} rb_current $&rb_current"\n'
+
+
 def check_bias_current(current):
     current = abs(current)
     if abs(current - RB_CURRENT_A) > RB_TOLERANCE * RB_CURRENT_A:

@@ -11,8 +11,8 @@ import numpy as np
 from mudprobe import corner, ngspice, raw, trim
 from mudprobe.deck import (
     FIXTURE,
-    RB_CURRENT,
     BenchError,
+    bias_check,
     check_bias_current,
     check_input_offset,
     deck_head,
@@ -384,9 +384,7 @@ cground inn vref 1
 .control
 set filetype=binary
 op
-let rb_current = {RB_CURRENT}
-echo "{CHECK_MARK} rb_current $&rb_current"
-ac dec 40 0.1 100meg
+{bias_check(CHECK_MARK)}ac dec 40 0.1 100meg
 write open_loop.raw v(out) v(inp)
 .endc
 
@@ -417,9 +415,7 @@ set filetype=binary
 
 * OPERATING POINT
 op
-let rb_current = {RB_CURRENT}
-let out_offset = v(out) - v(vref)
-echo "{CHECK_MARK} rb_current $&rb_current"
+{bias_check(CHECK_MARK)}let out_offset = v(out) - v(vref)
 echo "{CHECK_MARK} out_offset $&out_offset"
 
 * INPUT ADMITTANCE
@@ -470,9 +466,7 @@ vsettle settle_n vss {{{settle_level}*vdd}}
 .control
 set filetype=binary
 op
-let rb_current = {RB_CURRENT}
-echo "{CHECK_MARK} rb_current $&rb_current"
-ac dec 20 0.01 10k
+{bias_check(CHECK_MARK)}ac dec 20 0.01 10k
 let input_admittance = -i(vinput)
 settype notype input_admittance
 write {raw_name}.raw input_admittance
@@ -493,9 +487,7 @@ def channel_deck(settings, code, kind, parameters=None):
 """
         preamble = ""
         code_lines = f"alterparam code={code}\nreset\n"
-        checks = f"""let rb_current = {RB_CURRENT}
-echo "{CHECK_MARK} rb_current $&rb_current"
-"""
+        checks = bias_check(CHECK_MARK)
     elif kind == "model":
         title = f"mudprobe model bench model code {code}"
         channel = f"""* CHANNEL AS THE MODEL

@@ -9,6 +9,7 @@ from mudprobe.deck import (
     FIXTURE,
     RB_CURRENT,
     BenchError,
+    bias_check,
     check_bias_current,
     check_input_offset,
     deck_head,
@@ -62,15 +63,13 @@ reset
 
 * OPERATING POINT
 op
-let rb_current = {RB_CURRENT}
 let in_offset = v(in) - v(vref)
 let supply = v(vdd) - v(vss)
 let trim0_level = v(trim0) - v(vss)
 let trim1_level = v(trim1) - v(vss)
 let trim2_level = v(trim2) - v(vss)
 let leg_top = {LEG_NODE} - v(vss)
-echo "{CHECK_MARK} rb_current $&rb_current"
-echo "{CHECK_MARK} in_offset $&in_offset"
+{bias_check(CHECK_MARK)}echo "{CHECK_MARK} in_offset $&in_offset"
 echo "{CHECK_MARK} supply $&supply"
 echo "{CHECK_MARK} trim0_level $&trim0_level"
 echo "{CHECK_MARK} trim1_level $&trim1_level"

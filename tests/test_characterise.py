@@ -119,26 +119,3 @@ def test_nef_of_a_lone_bipolar_transistor_is_one():
 def test_nef_of_zero_current_fails():
     with pytest.raises(MeasureError, match="positive"):
         characterise.nef(3e-6, 0, 27)
-
-
-def test_printed_figures_take_the_larger_end_of_a_range():
-    text = "tran tt: gain_db=39.9..39.91, power_uw=37.2..37.4\ntran tt mismatch: power_uw=30..40\nnoise tt: in_uvrms=3.4\n"
-    assert characterise.printed_figures(text, "tran", "power_uw") == {"tt": 37.4}
-    assert characterise.printed_figures(text, "noise", "in_uvrms") == {"tt": 3.4}
-
-
-def test_garbled_figure_fails():
-    with pytest.raises(MeasureError, match="reads"):
-        characterise.printed_figures("noise tt: in_uvrms=3.4x\n", "noise", "in_uvrms")
-
-
-def test_missing_figure_fails():
-    with pytest.raises(MeasureError, match="no tran line"):
-        characterise.printed_figures("noise tt: in_uvrms=3.4\n", "tran", "power_uw")
-
-
-def test_nef_lines_per_corner():
-    lines = characterise.nef_lines("noise tt: in_uvrms=3.5\n", "tran tt: power_uw=37.3\n")
-    expected = characterise.nef(3.5e-6, 37.3e-6 / 1.8, 27)
-    assert lines == [f"nef tt: in_uvrms=3.500, supply_ua=20.72, nef={expected:.2f}"]
-    assert 6.5 < expected < 7.5

@@ -85,3 +85,8 @@ def test_input_offset_limits(offset, accepted):
     else:
         with pytest.raises(deck.BenchError, match="v\\(in\\) - vref is"):
             deck.check_input_offset(offset)
+
+
+def test_bias_check_prints_the_monitor_current_under_its_mark():
+    lines = deck.bias_check("trim_check").splitlines()
+    assert lines == [f"let rb_current = {deck.RB_CURRENT}", 'echo "trim_check rb_current $&rb_current"']

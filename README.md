@@ -128,7 +128,7 @@ Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
 
 `make trim-mismatch` runs the trim search over 30 fixed-seed mismatch samples at ss_cold and at ff_hot (sweeps/trim_mismatch.toml) and records the output in runs/trim_mismatch.md. With all four cells extracted, the trimmed corner lies between 3.02 and 3.34 Hz at ss_cold and between 2.97 and 3.45 Hz at ff_hot, at most 7.9% from 3.2 Hz.
 
-`make characterisation` runs the distortion, recovery, noise and tran benches at the three corners (sweeps/characterisation.toml) and computes the noise efficiency factor with `python3 -m mudprobe.characterise nef`, recording all of it in runs/characterisation.md. With all four cells extracted, distortion at 1 kHz stays under 0.11% up to 10 mVpp, the largest input with distortion under 1% is 12.8 mVpp at ss_cold, the output is back within 1 mV of its rest 193 us at most after a 200 mV electrode step with settle_n pulsed low for 1 ms, and the noise efficiency factor is 6.88 to 7.19.
+`make characterisation` runs the distortion, recovery and noise benches at the three corners (sweeps/characterisation.toml), the last of which prints the noise efficiency factor, and records all of it in runs/characterisation.md. With all four cells extracted, distortion at 1 kHz stays under 0.11% up to 10 mVpp, the largest input with distortion under 1% is 12.8 mVpp at ss_cold, the output is back within 1 mV of its rest 193 us at most after a 200 mV electrode step with settle_n pulsed low for 1 ms, and the noise efficiency factor is 6.88 to 7.19.
 
 `make array` runs the model's 16-channel example on a card of the model bench at tt for reference source resistances of 1, 10 and 100 ohm, and records it in runs/array.md. The worst crosstalk between channels is -74.0, -54.2 and -36.2 dB, from the model.
 
@@ -169,7 +169,7 @@ The channel has no logic. The trim and settle pins are static levels driven from
 | `make crossings` | runs the short benches at the crossing corners and writes runs/crossings.md (outside CI) |
 | `make gain-mismatch` | runs 300 mismatch samples of the ac bench and writes runs/gain_mismatch.md (outside CI) |
 | `make trim-mismatch` | runs 30 mismatch samples of the trim search at ss_cold and ff_hot and writes runs/trim_mismatch.md (outside CI) |
-| `make characterisation` | runs distortion, recovery, noise and power at the three corners and writes runs/characterisation.md (outside CI) |
+| `make characterisation` | runs distortion, recovery and noise with its efficiency factor at the three corners and writes runs/characterisation.md (outside CI) |
 | `make array` | runs the model's 16-channel example and writes runs/array.md (outside CI) |
 | `make tiling` | checks two macros in a column, a flipped column and a row with the kit's KLayout deck and writes runs/tiling.md (outside CI) |
 | `make op-check` | builds two copies of the project with deliberate bias faults under build/op_check/, runs the ac bench at tt in each and writes runs/op_check.md (outside CI) |

@@ -14,7 +14,7 @@ row: 178.530 x 435.405 um macros, joined metal: none
 ```
 $ cd build/tiling && klayout -b -r /opt/pdk/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=column.gds -rd report=column.lyrdb -rd top_cell=tiling -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1
 Writing report database: /work/main/build/tiling/column.lyrdb ..
-Total elapsed: 8.210s  Memory: 431.00M
+Total elapsed: 6.290s  Memory: 426.00M
  
 Cell exclusion list:
    rule    | cell
@@ -32,7 +32,7 @@ release 2024.2.11_01.09
 ```
 $ cd build/tiling && klayout -b -r /opt/pdk/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=column_flipped.gds -rd report=column_flipped.lyrdb -rd top_cell=tiling -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1
 Writing report database: /work/main/build/tiling/column_flipped.lyrdb ..
-Total elapsed: 8.630s  Memory: 433.00M
+Total elapsed: 6.360s  Memory: 433.00M
  
 Cell exclusion list:
    rule    | cell
@@ -50,7 +50,7 @@ release 2024.2.11_01.09
 ```
 $ cd build/tiling && klayout -b -r /opt/pdk/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=row.gds -rd report=row.lyrdb -rd top_cell=tiling -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1
 Writing report database: /work/main/build/tiling/row.lyrdb ..
-Total elapsed: 6.810s  Memory: 424.00M
+Total elapsed: 6.460s  Memory: 439.00M
  
 Cell exclusion list:
    rule    | cell

@@ -242,3 +242,18 @@ Long R_B drawing cut the mirror's well from vdd
 -----------------------------------------------
 
 The first drawing of the op-check's long R_B copy (tests/cases/fault_long_rb.patch) lifted the decoupling gates' ring above the bias mirror's ring, and the mirror's n-well lost its path to vdd. Extraction no longer matched the schematic, yet `signoff sim` simulated that netlist without a word and printed 154 uA of R_B current, since it runs no LVS. The patch now adds one met1 column that joins the two rings, and with it the copy's extracted bias matched its schematic when it was checked by hand. `make op-check` itself runs no LVS on its copies.
+
+LFP phase generator overlapped its phases
+-----------------------------------------
+
+The first phase generator fed p2 straight into the phase-1 NOR gate, which switches when p2 crosses its threshold near mid-rail. p1 passed 10% of vdd about 0.1 ns before p2 fell to 10%, a dead time of -0.1 ns at tt (`signoff sim signoff/lfp.toml lfp_clock --corner tt`). Each phase now returns to the other's NOR gate through a delay of two long inverters.
+
+Long delay inverter slowed the other phase
+------------------------------------------
+
+With the long inverter driving the NOR gate directly, its slow edge made the gate's output rise slowly, and p1 rose in 1.70 ns against 0.87 ns with a short delay at tt. Two short inverters after the long pair now restore a sharp edge. Making only one inverter of the pair long cut the dead time to 1.8 ns at ff_hot, because the long pair works mainly by loading each other, so both stay long. The dead time is now 17.5 ns at tt, 26.7 ns at ss_cold and 12.5 ns at ff_hot.
+
+p1 followed the slow edge of p1_n
+---------------------------------
+
+p1 was first driven from the loaded p1_n line and rose in about 1.56 ns at tt. Each output driver now has its own light inverter at its input, which brought the rise to 1.20 ns.

@@ -41,16 +41,18 @@ if abs(design_current - 1e-6) gt 0.5e-6
 end
 
 * FROM A SUPPLY RAMP
+* A run that ends below 90% prints no value. Each run stops at 120 us, past the row's
+* 100 us, because the zero-current run at ss_cold takes minutes while the ripple loop's
+* nodes charge from 0 V with nanoamperes.
 alterparam nodeset_scale=0
 reset
-* A run that ends below 90% prints no value.
-tran 0.05u 200u uic
+tran 0.05u 120u uic
 let rb_current = @e.xmonitor.ecopy[i]
 let ramp_time = 0
 meas tran ramp_time when rb_current=$threshold_level rise=1
-meas tran ramp_final find rb_current at=200u
-meas tran ramp_p1 find v(xdut.p1) at=200u
-meas tran ramp_p2 find v(xdut.p2) at=200u
+meas tran ramp_final find rb_current at=120u
+meas tran ramp_p1 find v(xdut.p1) at=120u
+meas tran ramp_p2 find v(xdut.p2) at=120u
 if (ramp_time gt 0) and (ramp_final gt $threshold_level)
   let time_us = ramp_time*1e6
   echo "time_us = $&time_us"
@@ -59,11 +61,11 @@ end
 * FROM THE ZERO-CURRENT STATE
 alterparam zero_state=1
 reset
-tran 0.05u 200u uic
+tran 0.05u 120u uic
 let rb_current = @e.xmonitor.ecopy[i]
 let zero_time = 0
 meas tran zero_time when rb_current=$threshold_level rise=1
-meas tran zero_final find rb_current at=200u
+meas tran zero_final find rb_current at=120u
 if (zero_time gt 0) and (zero_final gt $threshold_level)
   let time_us = zero_time*1e6
   echo "time_us = $&time_us"

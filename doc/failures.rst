@@ -257,3 +257,48 @@ p1 followed the slow edge of p1_n
 ---------------------------------
 
 p1 was first driven from the loaded p1_n line and rose in about 1.56 ns at tt. Each output driver now has its own light inverter at its input, which brought the rise to 1.20 ns.
+
+Ripple loop closed around the channel in a static phase
+-------------------------------------------------------
+
+The first demodulator of the chopped op-amp joined its sense capacitor to a hold in each static phase, so the ripple loop ran continuously around the second stage. The channel's loop crossover fell to 100 Hz and the stability bench read a margin of 272 degrees. The demodulator now uses sampling capacitors whose charge moves only from one phase to the next, so no switch state joins out to a hold.
+
+Negative channel-length modulation parameter at ss
+--------------------------------------------------
+
+The first ripple loop used nfet_01v8 and pfet_01v8 devices of W = 0.42 um and L = 20 um. The kit's ss model gives both a negative Pclm, which ngspice takes as fatal, and the operating point at ss_cold was not a number. Those NMOS are now W = 0.5 um and those PMOS L = 15 um.
+
+Integrator railed before chopping
+---------------------------------
+
+With only the integrator pair's own output conductance as its leak, the integrator's DC gain was several hundred. One mismatch sample rested at 0.087 V, and at 3 nA into 10 pF it slewed back for the whole run and left 71.6 mVpp of ripple (`signoff sim signoff/lfp.toml lfp_ripple --corner tt --samples 5`). A one-unit diode now sets a DC gain of about 20, which is the integrator's state in a static phase.
+
+Edge kicks from a strong hold leak
+----------------------------------
+
+The leak from each hold to the common node pulled the hold off its steady value, and each sampling capacitor then drew charge from out at every edge. With six leak units in series (about 5 nS) the nominal ripple at ss_cold was 3.4 mVpp. Twenty bias units and twelve leak units in series (about 1.3 nS) gave 1.8 mVpp.
+
+Floating pair drains in the dead time
+-------------------------------------
+
+With CH2 driven by p1 and p2, both of its switch pairs were off during the dead time, and the pair's drains floated for about 25 ns at ss_cold and kicked first by 0.65 mV at every edge. CH2 now takes p2_n and p1_n, so it stays on through the dead time. The ripple changed little.
+
+Low gain at ff_hot from the correcting pair
+-------------------------------------------
+
+With L = 4 um, the correcting transconductor's drain conductance loaded the mirror's legs, and the gain at 100 Hz in lfp_ac at ff_hot was 39.10 dB against 39.92 dB for the AP op-amp. Its pair is now L = 20 um, which gives 39.80 dB.
+
+Static coupling through the loop's common node
+----------------------------------------------
+
+In a static phase one sampling capacitor ties out to the loop's common node through 1 pF, and the gate of the reference sink sat on that node, so out reached the other hold. The gain at 100 Hz moved to 40.09 dB and the high corner to 16.9 kHz at tt. The sink now takes its gate from a separate 8 nA branch, which gives 39.99 dB and 17.5 kHz.
+
+Phase margin read from an unwrapped phase
+-----------------------------------------
+
+The first LFP stability bench took the crossover phase unwrapped and read 276 degrees where the margin was 96. The phase is now wrapped into -180 to 180 degrees, and a phase whose loop is positive feedback at 1 Hz is voided, since a wrapped phase would read it as a margin of about 254 degrees.
+
+Input current measured before the ripple loop settled
+-----------------------------------------------------
+
+The trim search's chopping transient first waited 5 periods and averaged 10. With the chopped op-amp in place the two halves of the window differed by 0.25 to 0.5 pA at tt and ff_hot, and the search refused them. With in forced 2 mV from vref, the ripple loop rings for about 2 ms at tt, and while it does the op-amp's tail drifts by microvolts and the pair's gate capacitance carries picoamperes into in. Successive periods also differ by about 2 pA, because the demodulator repeats every two periods, and one period in 200 carried a 13 pA step from ngspice's time-step control. The transient now waits 100 periods and takes the median of two-period means over 40 periods.

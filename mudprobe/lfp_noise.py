@@ -22,11 +22,12 @@ BAND_STOP_HZ = 300.0
 SIDEBAND_SHARE = (BAND_STOP_HZ - BAND_START_HZ) / BAND_STOP_HZ
 
 # GROUPS
-# Devices between CH2 and CH3 (the mirror legs, the choppers' own switches and the ripple
-# loop that injects there) have their noise moved to the odd harmonics of f_chop, so only
-# their noise around those harmonics reaches the band.
+# The pair, its tail and the second stage lie outside the choppers and keep their noise
+# at baseband. Every other device of the amplifier (the mirror legs, the choppers' own
+# switches and the ripple loop that injects between them) has its noise moved to the odd
+# harmonics of f_chop, so only its noise around those harmonics reaches the band.
 AMPLIFIER = "xdut.xamp."
-CHOPPED_PREFIXES = ("xdiode", "xload", "xch2", "xch3", "xripple")
+UNCHOPPED_PREFIXES = ("xtail", "xdriver", "xsource", "xmiller")
 CELLS = {
     "clamp": "xdut.xclamp.",
     "bias": "xdut.xbias.",
@@ -65,11 +66,11 @@ def folded_power(band_powers):
 def group(path):
     if path.startswith(AMPLIFIER):
         instance = path[len(AMPLIFIER):]
-        if instance.startswith(CHOPPED_PREFIXES):
-            return "chopped"
         if instance.startswith(PAIR):
             return "pair"
-        return "amplifier"
+        if instance.startswith(UNCHOPPED_PREFIXES):
+            return "amplifier"
+        return "chopped"
     for cell, prefix in CELLS.items():
         if path.startswith(prefix):
             return cell

@@ -279,9 +279,15 @@ FORCE_V = 2e-3
 F_CHOP_HZ = 50e3
 
 # check_settled refuses a window whose halves differ, so a slower loop asks for more
-# SETTLE_PERIODS instead of passing unsettled.
-SETTLE_PERIODS = 5
-WINDOW_PERIODS = 10
+# SETTLE_PERIODS instead of passing unsettled. Until the ripple loop has settled to
+# microvolts, the op-amp's tail drifts and the pair's gate capacitance carries picoamperes
+# into in. With in forced, the loop rings for about 2 ms at tt, so the window waits 2 ms.
+SETTLE_PERIODS = 100
+
+# The ripple loop's demodulator repeats every two periods, and the current of one period
+# differs from the next by about 2 pA, so the window is taken in pairs of periods, ten
+# pairs a half.
+WINDOW_PERIODS = 40
 MAX_STEP_S = 0.2e-6
 CURRENT_CHECK_MARK = "input_check"
 FORCE_TOLERANCE_V = 0.05e-3
@@ -346,11 +352,8 @@ write {raw_name} v(chop_clk) i(vforce)
 """
 
 
-def whole_periods(time, clock, vdd, settle_periods=SETTLE_PERIODS, window_periods=WINDOW_PERIODS):
-    """Start, middle and end of the window, at rising clock edges after settle_periods edges.
-
-    The window holds window_periods whole periods, an even number, so that its halves are whole too.
-    """
+def window_edges(time, clock, vdd, settle_periods=SETTLE_PERIODS, window_periods=WINDOW_PERIODS):
+    """Rising clock edges that bound the window's whole periods, after settle_periods edges."""
     time = np.asarray(time, dtype=float)
     clock = np.asarray(clock, dtype=float)
     above = clock > vdd / 2
@@ -364,7 +367,29 @@ def whole_periods(time, clock, vdd, settle_periods=SETTLE_PERIODS, window_period
         step = (vdd / 2 - clock[before]) / (clock[after] - clock[before])
         return time[before] + step * (time[after] - time[before])
 
-    return edge(settle_periods), edge(settle_periods + window_periods // 2), edge(settle_periods + window_periods)
+    return np.array([edge(index) for index in range(settle_periods, needed)])
+
+
+def whole_periods(time, clock, vdd, settle_periods=SETTLE_PERIODS, window_periods=WINDOW_PERIODS):
+    """Start, middle and end of the window, at rising clock edges after settle_periods edges.
+
+    The window holds window_periods whole periods, an even number, so that its halves are whole too.
+    """
+    edges = window_edges(time, clock, vdd, settle_periods, window_periods)
+    return edges[0], edges[window_periods // 2], edges[-1]
+
+
+def pair_median_current(time, current, edges):
+    """Median over the edges' span of the mean current of each two whole periods.
+
+    ngspice's current carries an occasional step of a fraction of a femtocoulomb in a single
+    period, from its time-step control (about 13 pA for one period in 200 at tt), which the
+    median leaves out where a mean would keep it.
+    """
+    if (len(edges) - 1) % 2:
+        raise BenchError(f"{len(edges) - 1} periods do not make whole pairs")
+    means = [mean_current(time, current, start, end) for start, end in zip(edges[:-2:2], edges[2::2])]
+    return float(np.median(means))
 
 
 def mean_current(time, current, start, end):
@@ -431,11 +456,12 @@ def measure_input_current(code, sign, settings, run=None):
         if plot.is_complex:
             raise BenchError(f"raw file {raw_file} holds no transient")
         time = plot["time"].real
-        start, middle, end = whole_periods(time, plot["v(chop_clk)"].real, settings.vdd)
+        edges = window_edges(time, plot["v(chop_clk)"].real, settings.vdd)
+        half = len(edges) // 2
         # ngspice's branch current flows from in through the source, so the current into in is its negative.
         current = -plot["i(vforce)"].real
-        chopping = mean_current(time, current, start, end)
-        check_settled(mean_current(time, current, start, middle), mean_current(time, current, middle, end))
+        chopping = pair_median_current(time, current, edges)
+        check_settled(pair_median_current(time, current, edges[:half + 1]), pair_median_current(time, current, edges[half:]))
     except (raw.RawFileError, BenchError) as error:
         raise BenchError(f"{where}: {error} (log {log})") from None
     return checks["static_current"], chopping
@@ -477,8 +503,11 @@ def search_lfp(settings, run=None, legs=None):
     chopping = (above[1], below[1])
     shunt = shunt_ohm(static, chopping)
 
+    # A negative shunt, chopping drawing less than the clamp alone, would lower the corner and,
+    # as a negative resistor, can throw the AC run's operating point away, so only a shunt that
+    # conducts enters the corner; the printed shunt_gohm keeps its sign.
     judged_hz = f_low[chosen]
-    if shunt is not None:
+    if shunt is not None and shunt > 0:
         judged_hz = measure_code(chosen, settings, run, None, LFP, shunt)
     return chosen, f_low, judged_hz, input_lines(static, chopping, shunt, f_low[chosen])
 

@@ -165,7 +165,7 @@ def test_forced_point_without_its_current_is_refused():
 
 def test_window_runs_between_rising_edges():
     time, clock = square_clock(17)
-    start, middle, end = trim.whole_periods(time, clock, 1.8)
+    start, middle, end = trim.whole_periods(time, clock, 1.8, settle_periods=5, window_periods=10)
 
     assert start == pytest.approx(5.5 * PERIOD_S, rel=1e-3)
     assert middle == pytest.approx(10.5 * PERIOD_S, rel=1e-3)
@@ -177,7 +177,7 @@ def test_clock_that_stopped_fails_the_window():
     clock[time > 8 * PERIOD_S] = 0.0
 
     with pytest.raises(BenchError, match="chop_clk rose 8 times, fewer than the 16"):
-        trim.whole_periods(time, clock, 1.8)
+        trim.whole_periods(time, clock, 1.8, settle_periods=5, window_periods=10)
 
 
 def test_mean_over_whole_periods_drops_the_chopping_current():
@@ -194,6 +194,27 @@ def test_mean_takes_the_window_between_points():
     current = np.array([0.0, 2.0, 2.0, 0.0])
 
     assert trim.mean_current(time, current, 0.5, 2.5) == pytest.approx((0.75 + 2 + 0.75) / 2)
+
+
+def test_pair_median_keeps_out_a_single_period_step():
+    time, clock = square_clock(25, points_per_period=400)
+    edges = trim.window_edges(time, clock, 1.8, settle_periods=2, window_periods=20)
+    # Periods alternate 1 and 3 pA, as behind the ripple loop's two-period demodulator, and
+    # one period carries a step of 13 pA more.
+    period = np.floor((time - edges[0]) / PERIOD_S)
+    current = np.where(period % 2 == 0, 1e-12, 3e-12)
+    current = np.where(period == 7, current + 13e-12, current)
+
+    assert trim.pair_median_current(time, current, edges) == pytest.approx(2e-12, abs=0.02e-12)
+    assert trim.mean_current(time, current, edges[0], edges[-1]) == pytest.approx(2.65e-12, abs=0.02e-12)
+
+
+def test_odd_number_of_periods_fails_the_pairs():
+    time, clock = square_clock(25)
+    edges = trim.window_edges(time, clock, 1.8, settle_periods=2, window_periods=21)
+
+    with pytest.raises(BenchError, match="whole pairs"):
+        trim.pair_median_current(time, np.zeros_like(time), edges)
 
 
 def test_window_outside_the_run_fails():

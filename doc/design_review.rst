@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed against the specification before the first circuit, and a second reading of the plan added two cases. Reviews of the landed channel and of the drawn channel added more. Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every finding is now delivered, by the test or run in its row, and case 6 says what its record can and cannot show.
+The plan of the channel was reviewed against the specification before the first circuit, and a second reading of the plan added two cases. Reviews of the landed channel and of the drawn channel added more. Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every finding of the AP channel is now delivered, by the test or run in its row, and case 6 says what its record can and cannot show. The review of the LFP variant's plan follows in its own section, where case L13 is delivered only in part.
 
 Findings of the plan's review
 -----------------------------
@@ -265,6 +265,64 @@ A review of the drawn channel measured its layout and abstract, ran the crossing
      - minor
      - Every row names the run that now covers it, with all four cells drawn and extracted.
      - Read against the whole run and the records in runs/.
+     - delivered
+
+Review of the LFP variant's plan
+--------------------------------
+
+The plan of the chopper-stabilised variant was reviewed before its first circuit. That review numbers its cases 11 to 17, in its second round, and this section keeps its numbers with the prefix L, since the rows above already use 11 to 17 for other cases. Each row gives the fix in the variant's first cut and the run that covers it. The figures come from the whole run `signoff run signoff/lfp.toml`, on the variant's schematic cells with the shared bias and divider extracted. That run ended in SIGNOFF PASS, and its fault check caught the crossed choppers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - L11
+     - A chopper at the pair's gates switches the pair's gate capacitance between in and fb, a resistor of about 1 Mohm whose thermal noise current into the electrode's 1 nF gives tens of uVrms over 1 Hz to 300 Hz.
+     - serious
+     - No chopper at in. The pair of mudprobe_chopamp is the AP op-amp's, unswitched, and CH2 and CH3 chop the mirror.
+     - The lfp_noise bench takes the pair's share unfolded from the per-device summary (0.55 to 0.56 uVrms at every corner). The lfp_trim bench's chopping transient with in forced 2 mV above and below vref prints the current into in (5.74 and -1.97 pA at tt against 3.99 and -3.77 pA with the clock held, which differ by the same amount above and below vref).
+     - delivered
+   * - L12
+     - The same switched resistance, raised by the loop, shunts R_p with about 150 Mohm and holds the low corner above 1 Hz, while a static-phase ac run cannot see it.
+     - serious
+     - As L11.
+     - The lfp_trim bench prints shunt_gohm from that transient, the change that chopping makes to the pin's conductance (negative and beyond 80 Gohm at every corner, so no shunt enters the corner), and f_low_hz is the chosen code's corner with a conducting shunt in parallel. The row lfp_f_low holds 0.1 to 1 Hz (0.288 to 0.313 Hz).
+     - delivered
+   * - L13
+     - A DC current into in through 0.5 Gohm shifts the input by millivolts, from charge injection at in or from junction leakage that does not cancel.
+     - moderate
+     - No switch on in beyond the settle switch. The only junctions on in are Mp's first drain and the settle switch's drain, both in the vref well with no bias at rest.
+     - The row lfp_input_error holds the mean of in - vref over the gain window while chopping within 1 mV at every corner (0.009 mV at worst, ss_cold). The lfp_trim transient runs at ff_hot too. The row's window ends 11 ms after release, so it does not show the steady shift of a DC current into in, and the pending row lfp_input_error_steady keeps that open.
+     - partly delivered
+   * - L14
+     - The ripple loop's integrator sees the output only through the sense capacitor, so in a static phase its operating point is set by gmin and leakage, at a rail or anywhere.
+     - moderate
+     - A one-unit diode gives the integrator a DC gain of about 20, its state in a static phase.
+     - lfp_ac, lfp_stability and lfp_noise print the integrator's voltage in each phase's operating-point check and void a phase where it lies within 0.2 V of a rail (0.265 to 0.422 V over both phases and the three corners). The lfp_function bench prints the loop's settling after chopping starts (225 to 637 us, the longest at ff_hot).
+     - delivered
+   * - L15
+     - Chopping transients are slow, about 25 s of one core a millisecond, so ten tone cycles or thirty power-ups would not fit in CI.
+     - minor
+     - The function bench fits one cycle of the 100 Hz tone and chops for 11 ms, and the ripple samples start from an operating point.
+     - In the whole run each function run took 232 to 328 s with every core busy, each ripple sample about 90 s, and the whole variant 11.6 minutes on eight cores. The ripple samples start from an operating point and chop for 1.6 ms. The pending row lfp_input_error_steady records what this shortening leaves out: the row's window ends 11 ms after release, inside the clamp's 0.5 s time constant.
+     - delivered
+   * - L16
+     - f_chop is only about twice the high corner at ff_hot, so the ripple sits inside the channel's loop there, while a ripple row at tt alone would not see it.
+     - minor
+     - The ripple loop holds at every corner, not only over the samples at tt.
+     - The row lfp_ripple runs the lfp_ripple bench at tt, ss_cold and ff_hot (2.33 mVpp at worst, at ff_hot), beside lfp_ripple_mismatch over 30 samples at tt (2.02 mVpp in the worst sample).
+     - delivered
+   * - L17
+     - A standard-Vt switch at 0.8 V measures about 1.8 Mohm at ss_cold.
+     - minor
+     - CH2, CH3 and the ripple loop's switches at the mirror's nodes are nfet_01v8_lvt, and the loop's switches near mid-rail are lvt transmission gates.
+     - The row lfp_stability holds the phase margin in both static phases at every corner (95.1 degrees at worst, ss_cold, phase 2).
      - delivered
 
 Changes from the plan

@@ -302,3 +302,8 @@ Input current measured before the ripple loop settled
 -----------------------------------------------------
 
 The trim search's chopping transient first waited 5 periods and averaged 10. With the chopped op-amp in place the two halves of the window differed by 0.25 to 0.5 pA at tt and ff_hot, and the search refused them. With in forced 2 mV from vref, the ripple loop rings for about 2 ms at tt, and while it does the op-amp's tail drifts by microvolts and the pair's gate capacitance carries picoamperes into in. Successive periods also differ by about 2 pA, because the demodulator repeats every two periods, and one period in 200 carried a 13 pA step from ngspice's time-step control. The transient now waits 100 periods and takes the median of two-period means over 40 periods.
+
+Negative shunt threw the corner's operating point away
+------------------------------------------------------
+
+The trim search first put the measured shunt across in and vref whatever its sign. With the chopped op-amp in place, chopping changed the pin's conductance by less than the measure resolves, the shunt came out at -85 Gohm at tt, and the AC run with that negative resistor found an operating point with in 100 kV from vref. Only a shunt that conducts now enters the corner, and shunt_gohm is still printed with its sign.

@@ -24,7 +24,7 @@ mudprobe is one recording channel of a microelectrode-array sensor chip for cell
                    R1 = 1 unit
 ```
 
-The op-amp is a non-inverting amplifier of gain 1 + R2/R1 = 100. The clamp holds `in` at vref, and the divider's lower leg returns to vref, so the output rests at vref plus 100 times the input offset.
+The op-amp is a non-inverting amplifier of gain 1 + R2/R1 = 100. The clamp holds `in` at vref, and the divider's lower leg returns to vref, so the output rests at vref plus 100 times the input offset. A chopper-stabilised sibling for local field potentials, mudprobe_lfp, shares the bias and the divider and has its own section below.
 
 ## Ports
 
@@ -136,7 +136,7 @@ Planted faults, each a patch in tests/cases/ that signoff applies to a copy:
 
 `make tiling` places two macros stacked in a column, stacked and flipped, and side by side 0.3 um apart (layout/tiling.py), runs the kit's KLayout deck over each pair and looks for metal that joins across them (runs/tiling.md). Each pair has 0 errors, and only vdd and vss join, in the column.
 
-None of these targets runs in CI. signoff/pending, the list of open items that CI prints, holds one project row, mudprobe_lfp, for the chopper-stabilised variant that the specification announces and that is not built yet.
+None of these targets runs in CI. signoff/pending, the list of open items that CI prints, holds no row of the AP channel. Its rows for the LFP variant are in the variant's section below.
 
 doc/datasheet.md gives the results at each corner, the trim procedure, the error budget, the areas and pins, the recovery times, distortion and noise efficiency, and the model's parameters.
 
@@ -146,7 +146,96 @@ model/mudprobe.va is a Verilog-A model of the channel with the ports vdd, vss, i
 
 ## Logic
 
-The channel has no logic. The trim and settle pins are static levels driven from outside the IP, so there is no logic bench, no OpenROAD flow and no logic fault.
+The AP channel has no logic. The trim and settle pins are static levels driven from outside the IP, so there is no logic bench, no OpenROAD flow and no logic fault. The LFP variant's phase generator is a transistor circuit of NOR gates and inverters, judged by its clock bench and by the chopping benches that it drives.
+
+## The LFP variant
+
+mudprobe_lfp is a sibling of the channel for local field potentials, 1 Hz to 300 Hz at up to a few millivolts. Over that band the AP channel's noise is flicker of its NMOS mirror and of the clamp's Mp, so the variant chops the op-amp's mirror, nulls the chopped offset with a ripple-reduction loop, and moves the low corner under 1 Hz. It shares the bias and the divider with the AP channel, whose cells and configurations are unchanged. Nothing of the variant is drawn yet, and every figure below comes from its schematic cells, with the shared bias and divider extracted from their layouts.
+
+```
+  electrode        +--------------------- chop_clk (column clock, f_chop = 50 kHz)
+  Vdc + 1 nF       |
+  ---||---+        +--> mudprobe_chopclk --> p1, p1_n, p2, p2_n (non-overlapping)
+          |                                      |
+          in --+-- mudprobe_clamp_lfp            v
+               |   (Mp, trim, settle)   +--[CH2: drains]--[CH3: mirror roles]--+
+               +--- pair (unswitched) --+                                      +--> second stage --+-- out
+               |    ^                        ripple loop: sense, demodulate, integrate, correct    |
+               |    fb                                                                             |
+               |    +------- mudprobe_divider (R2 = 99 units, R1 = 1 unit to vref) ----------------+
+```
+
+No chopper sits at `in`. A chopper at the pair's gates would switch the pair's gate capacitance between `in` and `fb`, which is a noisy resistor on the electrode and a shunt across R_p through the loop. The pair stays unswitched and large, and CH2 and CH3 chop the mirror, whose flicker is most of the op-amp's noise in the band.
+
+### Ports of mudprobe_lfp
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | as the AP channel |
+| in | analog in | electrode, non-inverting input |
+| vref | analog in | mid-rail reference from the column, as the AP channel |
+| out | analog out | to the ADC's sampling switch (1 kohm) and 2 pF |
+| trim0, trim1, trim2 | digital in | static trim of the low corner, the untrimmed code is 4 (100b) |
+| settle_n | digital in | low ties `in` to vref, low at power-up, high to record |
+| chop_clk | digital in | square wave at f_chop, about 50 kHz, from the column at vss and vdd levels, from which the variant makes its own phases |
+
+settle_n must stay low until the reference moves by less than 2 uV/ms, about 350 ms for a column reference that rises with 36 ms, because `in` lags a moving reference by its slope times the clamp's 0.5 s time constant. chop_clk may start then. The function bench follows this rule.
+
+### Blocks of mudprobe_lfp
+
+| Cell | File | Content |
+|---|---|---|
+| mudprobe_bias | circuit/bias.spice | the AP channel's bias, shared and unchanged (drawn) |
+| mudprobe_divider | circuit/divider.spice | the AP channel's divider, shared and unchanged (drawn) |
+| mudprobe_clamp_lfp | circuit/clamp_lfp.spice | the AP clamp's structure with Mp as 32 lvt units in series and the replica as 38 in parallel, and nb legs of 11, 8, 16 and 32 units, so R_p is near 0.5 Gohm at code 4 |
+| mudprobe_chopamp | circuit/chopamp.spice | the AP op-amp's stages with the pair unswitched, CH2 at the pair's drains and CH3 in the mirror (lvt NMOS switches of W = 0.42 um), and a ripple-reduction loop of about 0.2 uA: two sampling capacitors that demodulate the output's triangle, an integrator whose one-unit diode leak gives it a DC state in a static phase, and a correcting pair that injects between CH2 and CH3 |
+| mudprobe_chopclk | circuit/chopclk.spice | non-overlapping two-phase generator from chop_clk, cross-coupled NOR gates with delay inverters, a driver for each of p1, p1_n, p2 and p2_n |
+
+circuit/mudprobe_lfp.spice is the variant's top, and bench/lfp_fixture.spice gives its benches the AP channel's surroundings with chop_clk fed through 1 kohm. CH2 takes p2_n and p1_n, so it stays on through the dead time, and CH3 takes p1 and p2, which never overlap.
+
+### Results of mudprobe_lfp
+
+Figures from the last whole run of the variant, `signoff run signoff/lfp.toml`, which ended in SIGNOFF PASS. mudprobe_clamp_lfp, mudprobe_chopamp and mudprobe_chopclk are simulated from their schematics, and the shared bias and divider are extracted from their layouts. The limits are the project's own, from the plan's budget table, since the specification sets none for this variant. Each row is judged at tt, ss_cold and ff_hot unless its corner column names one, and the value is the worst of them.
+
+| Row | Figure | Limit | Worst | Corner of the worst | Netlist | Bench alone |
+|---|---|---|---|---|---|---|
+| lfp_function_typical | lfp_function.gain_db | 39.3 to 40.7 dB | 39.90 dB | tt, vdc -0.2 and +0.2 V alike | schematic | `signoff sim signoff/lfp.toml lfp_function --corner tt` |
+| lfp_function | lfp_function.gain_db | 39.3 to 40.7 dB | 39.75 dB | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_function` |
+| lfp_startup | lfp_startup.time_us | 100 us max | 24.8 us | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_startup` |
+| lfp_f_low | lfp_trim.f_low_hz | 0.1 to 1 Hz | 0.288 to 0.313 Hz (codes 4, 5 and 2) | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_trim` |
+| lfp_f_high | lfp_ac.f_high_hz | 7500 Hz min | 13122 Hz | ss_cold, phase 2 | schematic | `signoff sim signoff/lfp.toml lfp_ac` |
+| lfp_noise | lfp_noise.in_uvrms | 1.5 uVrms max, estimate | 1.42 uVrms | ss_cold, phase 2 | schematic | `signoff sim signoff/lfp.toml lfp_noise` |
+| lfp_ripple | lfp_ripple.out_mvpp | 4 mVpp max | 2.33 mVpp | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_ripple --samples 0` |
+| lfp_ripple_mismatch | lfp_ripple.out_mvpp | 4 mVpp max in each sample | 2.02 mVpp | tt, 30 samples | schematic | `signoff sim signoff/lfp.toml lfp_ripple --corner tt` |
+| lfp_input_error | lfp_function.input_error_mv | 1 mV max | 0.009 mV | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_function` |
+| lfp_power | lfp_function.power_uw | 60 uW max | 37.7 uW | tt | schematic | `signoff sim signoff/lfp.toml lfp_function --corner tt` |
+| lfp_stability | lfp_stability.phase_margin_deg | 60 deg min | 95.1 deg | ss_cold, phase 2 | schematic | `signoff sim signoff/lfp.toml lfp_stability` |
+| lfp_clock_edge (own) | lfp_clock.edge_ns | 10 ns max | 1.32 ns | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_clock` |
+| lfp_clock_dead_time (own) | lfp_clock.dead_time_ns | 10 to 100 ns | 12.5 to 26.7 ns | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_clock` |
+| lfp_trim_legs (own) | lfp_trim.leg_vds_v | 0.1 V min | 0.389 V | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_trim` |
+
+Rows marked own are beyond the plan's budget table: the phase generator's edges and dead time against the 10 us half period, and the LFP clamp's legs as in the AP channel. The planted fault crossed_choppers (tests/cases/fault_crossed_choppers.patch, CH2's phases crossed against CH3's) turns the loop positive, and the same run's fault check passed, so lfp_stability fails with it.
+
+More of what the same run printed:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim code picked, low corner at code 4 | 4, 0.313 Hz | 5, 0.263 Hz | 2, 0.391 Hz |
+| Current into in while chopping, in at vref +2 mV and -2 mV | 5.74 and -1.97 pA | 7.22 and -0.17 pA | 0.50 and -6.66 pA |
+| The same with the clock held (phase 2) | 3.99 and -3.77 pA | 3.83 and -3.61 pA | 3.69 and -3.51 pA |
+| Noise estimate, phase 1 and phase 2 | 1.22 and 1.38 uVrms | 1.23 and 1.42 uVrms | 1.23 and 1.27 uVrms |
+| Chopped devices folded, input pair, clamp (phase 1) | 0.51, 0.55, 0.72 uVrms | 0.55, 0.56, 0.62 uVrms | 0.48, 0.56, 0.87 uVrms |
+| Bias share of the noise, phase 1 and phase 2 | 0.62 and 0.89 uVrms | 0.70 and 1.01 uVrms | 0.44 and 0.55 uVrms |
+| Power while chopping | 37.7 uW | 26.9 uW | 55.7 uW |
+| Ripple, nominal devices | 0.37 mVpp | 1.82 mVpp | 2.33 mVpp |
+| Ripple loop settling after chopping starts, in the ripple bench | 325 us | 260 us | 740 us |
+| Integrator in phase 1 and phase 2 | 0.364 and 0.340 V | 0.422 and 0.399 V | 0.290 and 0.265 V |
+
+The chopping currents differ from the static ones by the same amount above and below vref, so they imply no shunt across R_p. The shunt that the trim bench prints is negative and beyond 80 Gohm at every corner, so no shunt enters the corner. Their common part, 2 to 3 pA, is not a current that the circuit draws. At the transient's 0.2 us step the pair's gate current holds a numerical part of that size, and a run of the same deck at tt with a 0.05 us step brought it to about 0.3 pA. The noise row is an estimate. The chopped devices (the mirror, the choppers' switches and the ripple loop) are taken from static-phase runs around the odd harmonics of f_chop and folded, and every other device is taken unfolded from the static-phase summary over 1 Hz to 300 Hz. The bias's share is taken unfolded too, though part of it enters through the ripple loop between the choppers.
+
+The function bench powers up from 0 V, holds settle_n low and the clock still for 350 ms, releases both, and fits one cycle of a 1 mVpp, 100 Hz tone from 351 ms. Each of its runs took 232 to 328 s in the whole run, with every core busy, and 185 s at tt with three other simulations beside it. The ripple bench starts from the operating point in phase 1 and chops for 1.6 ms. A run cut to 1.1 ms read 4.70 mVpp at ff_hot, because the ripple loop there had not settled.
+
+signoff/pending keeps three rows for the variant: its cells are not drawn, its benches have not run at the crossing corners, and the steady input error while chopping is not measured yet, because the lfp_input_error window ends 11 ms after release, far inside the clamp's 0.5 s time constant.
 
 ## Tools
 
@@ -175,4 +264,4 @@ The channel has no logic. The trim and settle pins are static levels driven from
 | `make op-check` | builds two copies of the project with deliberate bias faults under build/op_check/, runs the ac bench at tt in each and writes runs/op_check.md (outside CI) |
 | `.ci/run` | installs what CI uses and runs `make check` |
 
-The benches are plain ngspice decks in bench/, one for each row of the limits, sharing bench/fixture.spice. They read the bias current from a copy of the bias's pb diode unit (bench/monitor.spice), because extraction renumbers the bias's own resistors. The trim search is a Python command (`python3 -m mudprobe.trim`) that simulates every code and picks the one whose low corner lies nearest 3.2 Hz on a log scale. doc/design_review.rst keeps the review of the plan, and doc/failures.rst the design failures met so far.
+The benches are plain ngspice decks in bench/, one for each row of the limits, sharing bench/fixture.spice. They read the bias current from a copy of the bias's pb diode unit (bench/monitor.spice), because extraction renumbers the bias's own resistors. The trim search is a Python command (`python3 -m mudprobe.trim`) that simulates every code and picks the one whose low corner lies nearest 3.2 Hz on a log scale. The LFP variant's benches are the decks named lfp_*.spice, sharing bench/lfp_fixture.spice, and its trim search is the same command given the variant (`python3 -m mudprobe.trim lfp`), which picks the code nearest 0.3 Hz with the clock held in phase 1 and then runs the chopping transient with `in` forced 2 mV from vref. Its noise bench's post script (`python3 -m mudprobe.lfp_noise`) folds the chopped devices' noise. doc/design_review.rst keeps the review of the plan, and doc/failures.rst the design failures met so far.

@@ -83,6 +83,38 @@ CHANNELS = {channel.name: channel for channel in (AP, LFP)}
 
 # DECK
 
+# Supply, reference and settle level of every deck of the search, before its own signal source.
+PINS = """* SUPPLY AND PINS
+vground vss 0 0
+vsupply vdd vss {vdd}
+vreference vref_source vss {vdd/2}
+vsettle settle_source vss {vdd}
+"""
+
+
+def run_fresh(settings, name, text, run):
+    """Write a deck, delete the last run's raw file and log, run it, and return its output, raw file and log.
+
+    The raw file goes first, because ngspice can stop without writing one.
+    """
+    deck = settings.folder / f"{name}.spice"
+    raw_file = settings.folder / f"{name}.raw"
+    log = settings.folder / f"{name}.log"
+    settings.folder.mkdir(parents=True, exist_ok=True)
+    for stale in (raw_file, log):
+        stale.unlink(missing_ok=True)
+    deck.write_text(text)
+    return run(deck, log), raw_file, log
+
+
+def titled_plot(raw_file, title):
+    """The raw file's last plot, refused when its title is not this run's deck."""
+    plot = raw.read_plot(raw_file)
+    if plot.title.lstrip("* ").strip() != title:
+        raise BenchError(f"raw file {raw_file} is from '{plot.title}', not this run")
+    return plot
+
+
 def deck_name(code, channel=AP):
     return f"{channel.prefix}_code{code}"
 
@@ -106,12 +138,7 @@ def deck_text(code, settings, channel=AP, shunt_ohm=None, name=None, title=None)
 
     return deck_head(title, settings) + f""".include "{channel.fixture}"
 
-* SUPPLY AND PINS
-vground vss 0 0
-vsupply vdd vss {{vdd}}
-vreference vref_source vss {{vdd/2}}
-vsettle settle_source vss {{vdd}}
-vsignal sig vss dc 0 ac 1
+{PINS}vsignal sig vss dc 0 ac 1
 {clock}{shunt}
 .save v(sample) v(sig) v(in) v(vref) v(vdd) v(vss) v(trim0) v(trim1) v(trim2) {LEG_NODE} {RB_CURRENT}{clock_save}
 
@@ -197,18 +224,8 @@ def measure_code(code, settings, run=None, legs=None, channel=AP, shunt_ohm=None
     if shunt_ohm is not None:
         name += "_shunt"
         title += " with shunt"
-    deck = settings.folder / f"{name}.spice"
-    raw_file = settings.folder / f"{name}.raw"
-    log = settings.folder / f"{name}.log"
-
-    # Delete the last run's raw file first, because ngspice can stop without writing one.
-    settings.folder.mkdir(parents=True, exist_ok=True)
-    for stale in (raw_file, log):
-        stale.unlink(missing_ok=True)
-    deck.write_text(deck_text(code, settings, channel, shunt_ohm, name, title))
-
     try:
-        output = run(deck, log)
+        output, raw_file, log = run_fresh(settings, name, deck_text(code, settings, channel, shunt_ohm, name, title), run)
     except ngspice.SimulationError as error:
         raise BenchError(f"code {code}: {error}") from None
 
@@ -221,9 +238,7 @@ def measure_code(code, settings, run=None, legs=None, channel=AP, shunt_ohm=None
         legs[code] = checks["leg_top"]
 
     try:
-        plot = raw.read_plot(raw_file)
-        if plot.title.lstrip("* ").strip() != title:
-            raise BenchError(f"raw file {raw_file} is from '{plot.title}', not this run")
+        plot = titled_plot(raw_file, title)
         frequency, response = corner.channel_response(plot)
         check_sweep(frequency, channel)
         return corner.low_corner(frequency, response, channel.reference_hz)
@@ -311,12 +326,7 @@ def input_deck_text(code, sign, settings):
 
     return deck_head(input_deck_title(code, sign), settings) + f""".include "{LFP_FIXTURE}"
 
-* SUPPLY AND PINS
-vground vss 0 0
-vsupply vdd vss {{vdd}}
-vreference vref_source vss {{vdd/2}}
-vsettle settle_source vss {{vdd}}
-vsignal sig vss dc 0
+{PINS}vsignal sig vss dc 0
 vclock clock_source vss pulse(0 {{vdd}} {{0.5/f_chop}} {{edge}} {{edge}} {{0.5/f_chop-edge}} {{1/f_chop}})
 
 * FORCED INPUT
@@ -433,26 +443,16 @@ def measure_input_current(code, sign, settings, run=None):
     run = run or ngspice.run_deck
     name = input_deck_name(sign)
     title = input_deck_title(code, sign)
-    deck = settings.folder / f"{name}.spice"
-    raw_file = settings.folder / f"{name}.raw"
-    log = settings.folder / f"{name}.log"
     where = f"in {'above' if sign > 0 else 'below'} vref"
 
-    settings.folder.mkdir(parents=True, exist_ok=True)
-    for stale in (raw_file, log):
-        stale.unlink(missing_ok=True)
-    deck.write_text(input_deck_text(code, sign, settings))
-
     try:
-        output = run(deck, log)
+        output, raw_file, log = run_fresh(settings, name, input_deck_text(code, sign, settings), run)
         checks = ngspice.printed_checks(output, CURRENT_CHECK_MARK)
     except ngspice.SimulationError as error:
         raise BenchError(f"{where}: {error}") from None
     try:
         check_forced_point(sign, checks, settings.vdd)
-        plot = raw.read_plot(raw_file)
-        if plot.title.lstrip("* ").strip() != title:
-            raise BenchError(f"raw file {raw_file} is from '{plot.title}', not this run")
+        plot = titled_plot(raw_file, title)
         if plot.is_complex:
             raise BenchError(f"raw file {raw_file} holds no transient")
         time = plot["time"].real

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,3 +83,18 @@ def assert_failed(completed, *words):
 def run_without_signoff(module):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def plot_bytes(name, variables, values, title="* stand-in bench"):
+    """One plot of a binary ngspice raw file with a single point of real values."""
+    lines = [
+        f"Title: {title}",
+        f"Plotname: {name}",
+        "Flags: real",
+        f"No. Variables: {len(variables)}",
+        "No. Points: 1",
+        "Variables:",
+        *(f"\t{index}\t{variable}\tvoltage" for index, variable in enumerate(variables)),
+        "Binary:",
+    ]
+    return ("\n".join(lines) + "\n").encode("ascii") + np.asarray(values, dtype="<f8").tobytes()

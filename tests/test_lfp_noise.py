@@ -1,9 +1,8 @@
 import math
 
-import numpy as np
 import pytest
 
-from conftest import assert_failed, figures, run_module, run_without_signoff
+from conftest import assert_failed, figures, plot_bytes, run_module, run_without_signoff
 from mudprobe import lfp_noise
 from mudprobe.characterise import MeasureError
 
@@ -25,20 +24,6 @@ def rms(*values):
 
 
 # RAW FILE
-
-def plot_bytes(name, variables, values):
-    lines = [
-        "Title: * stand-in lfp noise bench",
-        f"Plotname: {name}",
-        "Flags: real",
-        f"No. Variables: {len(variables)}",
-        "No. Points: 1",
-        "Variables:",
-        *(f"\t{index}\t{variable}\tvoltage" for index, variable in enumerate(variables)),
-        "Binary:",
-    ]
-    return ("\n".join(lines) + "\n").encode("ascii") + np.asarray(values, dtype="<f8").tobytes()
-
 
 def noise_plot(devices):
     names = list(devices)

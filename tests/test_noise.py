@@ -1,9 +1,8 @@
 import math
 
-import numpy as np
 import pytest
 
-from conftest import assert_failed, figures, run_module, run_without_signoff
+from conftest import assert_failed, figures, plot_bytes, run_module, run_without_signoff
 from mudprobe import characterise, noise
 from mudprobe.characterise import MeasureError
 
@@ -47,20 +46,6 @@ def group_rms(devices, part):
 
 
 # RAW FILE
-
-def plot_bytes(name, variables, values):
-    lines = [
-        "Title: * stand-in noise bench",
-        f"Plotname: {name}",
-        "Flags: real",
-        f"No. Variables: {len(variables)}",
-        "No. Points: 1",
-        "Variables:",
-        *(f"\t{index}\t{variable}\tvoltage" for index, variable in enumerate(variables)),
-        "Binary:",
-    ]
-    return ("\n".join(lines) + "\n").encode("ascii") + np.asarray(values, dtype="<f8").tobytes()
-
 
 def write_raw(folder, devices, valid=1.0, supply=SUPPLY_A, total_scale=1.0, reverse=False):
     """The deck's raw file: operating point, then ngspice's integrated noise of every device and source."""

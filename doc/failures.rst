@@ -243,6 +243,8 @@ Long R_B drawing cut the mirror's well from vdd
 
 The first drawing of the op-check's long R_B copy (tests/cases/fault_long_rb.patch) lifted the decoupling gates' ring above the bias mirror's ring, and the mirror's n-well lost its path to vdd. Extraction no longer matched the schematic, yet `signoff sim` simulated that netlist without a word and printed 154 uA of R_B current, since it runs no LVS. The patch now adds one met1 column that joins the two rings, and with it the copy's extracted bias matched its schematic when it was checked by hand. `make op-check` itself runs no LVS on its copies.
 
+The notes on the LFP variant come from runs of signoff/lfp.toml, where the variant's own cells are schematics and the shared bias and divider are extracted, or from decks of those runs run outside the repository where a note says so.
+
 LFP phase generator overlapped its phases
 -----------------------------------------
 
@@ -251,22 +253,22 @@ The first phase generator fed p2 straight into the phase-1 NOR gate, which switc
 Long delay inverter slowed the other phase
 ------------------------------------------
 
-With the long inverter driving the NOR gate directly, its slow edge made the gate's output rise slowly, and p1 rose in 1.70 ns against 0.87 ns with a short delay at tt. Two short inverters after the long pair now restore a sharp edge. Making only one inverter of the pair long cut the dead time to 1.8 ns at ff_hot, because the long pair works mainly by loading each other, so both stay long. The dead time is now 17.5 ns at tt, 26.7 ns at ss_cold and 12.5 ns at ff_hot.
+With the long inverter driving the NOR gate directly, its slow edge made the gate's output rise slowly, and p1 rose in 1.70 ns against 0.87 ns with a short delay at tt (`signoff sim signoff/lfp.toml lfp_clock --corner tt`). Two short inverters after the long pair now restore a sharp edge. Making only one inverter of the pair long cut the dead time to 1.8 ns at ff_hot, because the long pair works mainly by loading each other, so both stay long. The dead time is now 17.5 ns at tt, 26.7 ns at ss_cold and 12.5 ns at ff_hot.
 
 p1 followed the slow edge of p1_n
 ---------------------------------
 
-p1 was first driven from the loaded p1_n line and rose in about 1.56 ns at tt. Each output driver now has its own light inverter at its input, which brought the rise to 1.20 ns.
+p1 was first driven from the loaded p1_n line and rose in about 1.56 ns at tt in the same bench. Each output driver now has its own light inverter at its input, which brought the rise to 1.20 ns.
 
 Ripple loop closed around the channel in a static phase
 -------------------------------------------------------
 
-The first demodulator of the chopped op-amp joined its sense capacitor to a hold in each static phase, so the ripple loop ran continuously around the second stage. The channel's loop crossover fell to 100 Hz and the stability bench read a margin of 272 degrees. The demodulator now uses sampling capacitors whose charge moves only from one phase to the next, so no switch state joins out to a hold.
+The first demodulator of the chopped op-amp joined its sense capacitor to a hold in each static phase, so the ripple loop ran continuously around the second stage. The channel's loop crossover fell to 100 Hz and the stability bench read a margin of 272 degrees (`signoff sim signoff/lfp.toml lfp_stability --corner tt`). The demodulator now uses sampling capacitors whose charge moves only from one phase to the next, so no switch state joins out to a hold.
 
 Negative channel-length modulation parameter at ss
 --------------------------------------------------
 
-The first ripple loop used nfet_01v8 and pfet_01v8 devices of W = 0.42 um and L = 20 um. The kit's ss model gives both a negative Pclm, which ngspice takes as fatal, and the operating point at ss_cold was not a number. Those NMOS are now W = 0.5 um and those PMOS L = 15 um.
+The first ripple loop used nfet_01v8 and pfet_01v8 devices of W = 0.42 um and L = 20 um. The kit's ss model gives both a negative Pclm, which ngspice takes as fatal, and the static-phase benches at ss_cold found an operating point that was not a number. Those NMOS are now W = 0.5 um and those PMOS L = 15 um.
 
 Integrator railed before chopping
 ---------------------------------
@@ -276,22 +278,22 @@ With only the integrator pair's own output conductance as its leak, the integrat
 Edge kicks from a strong hold leak
 ----------------------------------
 
-The leak from each hold to the common node pulled the hold off its steady value, and each sampling capacitor then drew charge from out at every edge. With six leak units in series (about 5 nS) the nominal ripple at ss_cold was 3.4 mVpp. Twenty bias units and twelve leak units in series (about 1.3 nS) gave 1.8 mVpp.
+The leak from each hold to the common node pulled the hold off its steady value, and each sampling capacitor then drew charge from out at every edge. With six leak units in series (about 5 nS) the nominal ripple at ss_cold was 3.4 mVpp (`signoff sim signoff/lfp.toml lfp_ripple --corner ss_cold --samples 0`). Twenty bias units and twelve leak units in series (about 1.3 nS) gave 1.8 mVpp.
 
 Floating pair drains in the dead time
 -------------------------------------
 
-With CH2 driven by p1 and p2, both of its switch pairs were off during the dead time, and the pair's drains floated for about 25 ns at ss_cold and kicked first by 0.65 mV at every edge. CH2 now takes p2_n and p1_n, so it stays on through the dead time. The ripple changed little.
+With CH2 driven by p1 and p2, both of its switch pairs were off during the dead time, and the pair's drains floated for about 25 ns at ss_cold and kicked first by 0.65 mV at every edge, in waveforms of the lfp_ripple deck run outside the repository. CH2 now takes p2_n and p1_n, so it stays on through the dead time. The ripple changed little.
 
 Low gain at ff_hot from the correcting pair
 -------------------------------------------
 
-With L = 4 um, the correcting transconductor's drain conductance loaded the mirror's legs, and the gain at 100 Hz in lfp_ac at ff_hot was 39.10 dB against 39.92 dB for the AP op-amp. Its pair is now L = 20 um, which gives 39.80 dB.
+With L = 4 um, the correcting transconductor's drain conductance loaded the mirror's legs, and the gain at 100 Hz at ff_hot was 39.10 dB (`signoff sim signoff/lfp.toml lfp_ac --corner ff_hot`) against 39.92 dB for the AP op-amp. Its pair is now L = 20 um, which gives 39.80 dB.
 
 Static coupling through the loop's common node
 ----------------------------------------------
 
-In a static phase one sampling capacitor ties out to the loop's common node through 1 pF, and the gate of the reference sink sat on that node, so out reached the other hold. The gain at 100 Hz moved to 40.09 dB and the high corner to 16.9 kHz at tt. The sink now takes its gate from a separate 8 nA branch, which gives 39.99 dB and 17.5 kHz.
+In a static phase one sampling capacitor ties out to the loop's common node through 1 pF, and the gate of the reference sink sat on that node, so out reached the other hold. The gain at 100 Hz moved to 40.09 dB and the high corner to 16.9 kHz at tt (`signoff sim signoff/lfp.toml lfp_ac --corner tt`). The sink now takes its gate from a separate 8 nA branch, which gives 39.99 dB and 17.5 kHz.
 
 Phase margin read from an unwrapped phase
 -----------------------------------------
@@ -301,9 +303,14 @@ The first LFP stability bench took the crossover phase unwrapped and read 276 de
 Input current measured before the ripple loop settled
 -----------------------------------------------------
 
-The trim search's chopping transient first waited 5 periods and averaged 10. With the chopped op-amp in place the two halves of the window differed by 0.25 to 0.5 pA at tt and ff_hot, and the search refused them. With in forced 2 mV from vref, the ripple loop rings for about 2 ms at tt, and while it does the op-amp's tail drifts by microvolts and the pair's gate capacitance carries picoamperes into in. Successive periods also differ by about 2 pA, because the demodulator repeats every two periods, and one period in 200 carried a 13 pA step from ngspice's time-step control. The transient now waits 100 periods and takes the median of two-period means over 40 periods.
+The trim search's chopping transient first waited 5 periods and averaged 10. With the chopped op-amp in place the two halves of the window differed by 0.25 to 0.5 pA at tt and ff_hot, and the search refused them (`signoff sim signoff/lfp.toml lfp_trim --corner tt`, and at ff_hot). A 4 ms run of the same deck at tt, outside the repository, showed why. With in forced 2 mV from vref the ripple loop rang for about 2.5 ms, and the mean current into in over ten periods moved by up to 2 pA meanwhile. Successive periods differed by about 2 pA, in step with the demodulator, which repeats every two periods, and one period in 200 carried a step of 13 pA. A probe at the pair's gates showed that the current's common part flows into them, and at a 0.05 us step it fell to about 0.3 pA, so we take that part to be numerical. The transient now waits 100 periods and takes the median of two-period means over 40 periods.
 
 Negative shunt threw the corner's operating point away
 ------------------------------------------------------
 
-The trim search first put the measured shunt across in and vref whatever its sign. With the chopped op-amp in place, chopping changed the pin's conductance by less than the measure resolves, the shunt came out at -85 Gohm at tt, and the AC run with that negative resistor found an operating point with in 100 kV from vref. Only a shunt that conducts now enters the corner, and shunt_gohm is still printed with its sign.
+The trim search first put the measured shunt across in and vref whatever its sign. With the chopped op-amp in place, chopping changed the pin's conductance by less than the measure resolves, the shunt came out at -85 Gohm at tt, and the AC run of `signoff sim signoff/lfp.toml lfp_trim --corner tt` with that negative resistor found an operating point with in 100 kV from vref. Only a shunt that conducts now enters the corner, and shunt_gohm is still printed with its sign.
+
+Ripple settling measure voided quiet samples
+--------------------------------------------
+
+The ripple bench first measured the loop's settling as the last time the integrator crossed 3 mV from its final value. A sample whose integrator never left that band had no such crossing, the measure failed, and signoff voided the sample's ripple with it (in runs of `signoff sim signoff/lfp.toml lfp_ripple --corner tt` over mismatch samples). The bench now takes the integrator's largest distance first and prints a settling time of 0 when it stays inside the band.

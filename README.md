@@ -231,9 +231,9 @@ More of what the same run printed:
 | Ripple loop settling after chopping starts, in the ripple bench | 325 us | 260 us | 740 us |
 | Integrator in phase 1 and phase 2 | 0.364 and 0.340 V | 0.422 and 0.399 V | 0.290 and 0.265 V |
 
-The chopping currents differ from the static ones by the same amount above and below vref, so they imply no shunt across R_p. The shunt that the trim bench prints is negative and beyond 80 Gohm at every corner, so no shunt enters the corner. Their common part, 2 to 3 pA, is not a current that the circuit draws. At the transient's 0.2 us step the pair's gate current holds a numerical part of that size, and a run of the same deck at tt with a 0.05 us step brought it to about 0.3 pA. The noise row is an estimate. The chopped devices (the mirror, the choppers' switches and the ripple loop) are taken from static-phase runs around the odd harmonics of f_chop and folded, and every other device is taken unfolded from the static-phase summary over 1 Hz to 300 Hz. The bias's share is taken unfolded too, though part of it enters through the ripple loop between the choppers.
+The chopping currents differ from the static ones by the same amount above and below vref, so they imply no shunt across R_p. The shunt that the trim bench prints is negative and beyond 80 Gohm at every corner, so no shunt enters the corner. We take their common part, 2 to 3 pA, to be numerical rather than a current that the circuit draws. A run of the same deck at tt outside the repository, with a probe at the pair's gates, put that part in the gates, which have no DC path, and with a 0.05 us step in place of 0.2 us it fell to about 0.3 pA. The noise row is an estimate. The chopped devices (the mirror, the choppers' switches and the ripple loop) are taken from static-phase runs around the odd harmonics of f_chop and folded, and every other device is taken unfolded from the static-phase summary over 1 Hz to 300 Hz. The bias's share is taken unfolded too, though part of it enters through the ripple loop between the choppers.
 
-The function bench powers up from 0 V, holds settle_n low and the clock still for 350 ms, releases both, and fits one cycle of a 1 mVpp, 100 Hz tone from 351 ms. Each of its runs took 232 to 328 s in the whole run, with every core busy, and 185 s at tt with three other simulations beside it. The ripple bench starts from the operating point in phase 1 and chops for 1.6 ms. A run cut to 1.1 ms read 4.70 mVpp at ff_hot, because the ripple loop there had not settled.
+The function bench powers up from 0 V, holds settle_n low and the clock still for 350 ms, releases both, and fits one cycle of a 1 mVpp, 100 Hz tone from 351 ms. Each of its runs took 232 to 328 s in the whole run, with every core busy, and 185 s at tt and vdc = +0.2 V with three other simulations beside it (`signoff sim signoff/lfp.toml lfp_function --corner tt --at vdc=0.2`). The ripple bench starts from the operating point in phase 1 and chops for 1.6 ms. A copy of the bench cut to 1.1 ms read 4.70 mVpp at ff_hot against 2.33 mVpp (`signoff sim` of lfp_ripple at ff_hot with no samples), because the ripple loop there had not settled.
 
 signoff/pending keeps three rows for the variant: its cells are not drawn, its benches have not run at the crossing corners, and the steady input error while chopping is not measured yet, because the lfp_input_error window ends 11 ms after release, far inside the clamp's 0.5 s time constant.
 

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 OPENVAF ?= openvaf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build model sim test signoff check crossings tiling gain-mismatch trim-mismatch array characterisation op-check plots clean
+.PHONY: all build model sim test signoff check crossings tiling gain-mismatch trim-mismatch array characterisation op-check lfp-crossings lfp-mismatch plots clean
 
 all: build
 
@@ -280,6 +280,74 @@ op-check:
 			echo; echo '```'; cat build/op_check/$(copy).txt; echo '```';) \
 		echo; echo "$(foreach copy,$(OP_CHECK_COPIES),$$outcome_$(copy))"; \
 	} > runs/op_check.md; exit $$status
+
+# THE LFP VARIANT OUTSIDE CI
+# The variant's short benches at its crossing corners, the ripple with nominal devices,
+# and the function bench where its static gain is lowest. The last line lists every row
+# that a command printed as anything but met or measured.
+LFP_CROSSING_BENCHES := lfp_stability lfp_ac lfp_noise lfp_clock lfp_startup lfp_trim lfp_input lfp_psrr
+LFP_FUNCTION_CORNERS := fs_hot_low_rc_low fs_hot_low_rc_high
+
+# One row summary of a set of logs, or nothing where no row was printed.
+row_summary = cat $(1) | awk ' \
+	/^row / { rows++; if ($$0 !~ /^row [^,]+, (met|measured)/) { sub(/^row /, ""); missed = missed (missed ? "; " : "") $$0 } } \
+	END { if (rows) printf "%d rows printed, %s.", rows, missed ? "not met: " missed : "every one met or measured" }'
+
+sweeps/lfp_crossings.toml: sweeps/lfp_crossings.py
+	$(PYTHON) sweeps/lfp_crossings.py $@
+
+lfp-crossings: build sweeps/lfp_crossings.toml
+	@mkdir -p build/logs; status=0; \
+	for bench in $(LFP_CROSSING_BENCHES); do \
+		$(SIGNOFF) sim sweeps/lfp_crossings.toml $$bench > build/logs/lfp_crossings_$$bench.txt 2>&1 || status=1; \
+	done; \
+	$(SIGNOFF) sim sweeps/lfp_crossings.toml lfp_ripple --samples 0 > build/logs/lfp_crossings_lfp_ripple.txt 2>&1 || status=1; \
+	for corner in $(LFP_FUNCTION_CORNERS); do \
+		$(SIGNOFF) sim sweeps/lfp_crossings.toml lfp_function --corner $$corner > build/logs/lfp_crossings_lfp_function_$$corner.txt 2>&1 || status=1; \
+	done; \
+	logs="$(foreach bench,$(LFP_CROSSING_BENCHES) lfp_ripple,build/logs/lfp_crossings_$(bench).txt) $(foreach corner,$(LFP_FUNCTION_CORNERS),build/logs/lfp_crossings_lfp_function_$(corner).txt)"; \
+	summary=$$($(call row_summary,$$logs)); \
+	{ \
+		echo "# Crossing corners of the LFP variant"; echo; \
+		echo "Written by make lfp-crossings, which copies what each command below printed."; \
+		for bench in $(LFP_CROSSING_BENCHES); do \
+			echo; echo "## $$bench"; \
+			$(call fenced,$(SIGNOFF) sim sweeps/lfp_crossings.toml $$bench,build/logs/lfp_crossings_$$bench.txt); \
+		done; \
+		echo; echo "## lfp_ripple"; \
+		$(call fenced,$(SIGNOFF) sim sweeps/lfp_crossings.toml lfp_ripple --samples 0,build/logs/lfp_crossings_lfp_ripple.txt); \
+		for corner in $(LFP_FUNCTION_CORNERS); do \
+			echo; echo "## lfp_function at $$corner"; \
+			$(call fenced,$(SIGNOFF) sim sweeps/lfp_crossings.toml lfp_function --corner $$corner,build/logs/lfp_crossings_lfp_function_$$corner.txt); \
+		done; \
+		echo; echo "Rows: $${summary:-none printed}"; \
+	} > runs/lfp_crossings.md; \
+	[ -n "$$summary" ] || status=1; exit $$status
+
+# The ripple and the trim search under 30 fixed-seed mismatch samples at the two
+# extreme corners.
+LFP_MISMATCH_BENCHES := lfp_ripple lfp_trim
+
+lfp-mismatch: build
+	@mkdir -p build/logs; status=0; \
+	for bench in $(LFP_MISMATCH_BENCHES); do \
+		for corner in $(TRIM_CORNERS); do \
+			$(SIGNOFF) sim sweeps/lfp_mismatch.toml $$bench --corner $$corner --samples 30 > build/logs/lfp_mismatch_$${bench}_$$corner.txt 2>&1 || status=1; \
+		done; \
+	done; \
+	logs="$(foreach bench,$(LFP_MISMATCH_BENCHES),$(foreach corner,$(TRIM_CORNERS),build/logs/lfp_mismatch_$(bench)_$(corner).txt))"; \
+	summary=$$($(call row_summary,$$logs)); \
+	{ \
+		echo "# The LFP variant under mismatch"; echo; \
+		echo "Written by make lfp-mismatch, which copies what the commands below printed."; \
+		for bench in $(LFP_MISMATCH_BENCHES); do \
+			for corner in $(TRIM_CORNERS); do \
+				$(call fenced,$(SIGNOFF) sim sweeps/lfp_mismatch.toml $$bench --corner $$corner --samples 30,build/logs/lfp_mismatch_$${bench}_$$corner.txt); \
+			done; \
+		done; \
+		echo; echo "Rows: $${summary:-none printed}"; \
+	} > runs/lfp_mismatch.md; \
+	[ -n "$$summary" ] || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -6,8 +6,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from mudprobe import corner, ngspice, raw
 from mudprobe.deck import (
     FIXTURE,
@@ -64,8 +62,8 @@ AP = Channel(
 
 LFP_FIXTURE = FIXTURE.parent / "lfp_fixture.spice"
 
-# The search holds the chopper clock in phase 1, and the chopping transient then shows
-# what the static phase cannot see. The sweep reaches two decades under the 0.1 Hz row.
+# The search holds the chopper clock in phase 1 at every code and runs the chosen code again
+# in phase 2. The sweep reaches two decades under the 0.1 Hz row.
 LFP = Channel(
     name="lfp",
     fixture=LFP_FIXTURE,
@@ -115,20 +113,25 @@ def titled_plot(raw_file, title):
     return plot
 
 
-def deck_name(code, channel=AP):
-    return f"{channel.prefix}_code{code}"
+# Clock level of each held phase. chop_clk high holds phase 1 and low holds phase 2.
+CLOCK_LEVEL = {1: "{vdd}", 2: "0"}
 
 
-def deck_title(code, channel=AP):
-    return f"{channel.title} code {code}"
+def deck_name(code, channel=AP, phase=1):
+    suffix = "_phase2" if phase == 2 else ""
+    return f"{channel.prefix}_code{code}{suffix}"
 
 
-def deck_text(code, settings, channel=AP, shunt_ohm=None, name=None, title=None):
-    """AC deck at one code, with a resistor of shunt_ohm across in and vref where one is given."""
-    raw_name = (name or deck_name(code, channel)) + ".raw"
-    title = title or deck_title(code, channel)
-    shunt = "" if shunt_ohm is None else f"\n* SHUNT FROM THE CHOPPING TRANSIENT\nrshunt in vref {shunt_ohm!r}\n"
-    clock = "vclock clock_source vss {vdd}\n" if channel.clocked else ""
+def deck_title(code, channel=AP, phase=1):
+    suffix = " phase 2" if phase == 2 else ""
+    return f"{channel.title} code {code}{suffix}"
+
+
+def deck_text(code, settings, channel=AP, phase=1):
+    """AC deck at one code, with the clock of a clocked channel held in the given phase."""
+    raw_name = deck_name(code, channel, phase) + ".raw"
+    title = deck_title(code, channel, phase)
+    clock = f"vclock clock_source vss {CLOCK_LEVEL[phase]}\n" if channel.clocked else ""
     clock_save = " v(chop_clk)" if channel.clocked else ""
     clock_check = (
         f'let clock_level = v(chop_clk) - v(vss)\necho "{CHECK_MARK} clock_level $&clock_level"\n'
@@ -139,7 +142,7 @@ def deck_text(code, settings, channel=AP, shunt_ohm=None, name=None, title=None)
     return deck_head(title, settings) + f""".include "{channel.fixture}"
 
 {PINS}vsignal sig vss dc 0 ac 1
-{clock}{shunt}
+{clock}
 .save v(sample) v(sig) v(in) v(vref) v(vdd) v(vss) v(trim0) v(trim1) v(trim2) {LEG_NODE} {RB_CURRENT}{clock_save}
 
 .control
@@ -182,8 +185,8 @@ def printed_checks(output):
         raise BenchError(str(error)) from None
 
 
-def check_operating_point(code, checks, vdd, channel=AP):
-    """Raise on an operating point that is not the intended one at this corner and code."""
+def check_operating_point(code, checks, vdd, channel=AP, phase=1):
+    """Raise on an operating point that is not the intended one at this corner, code and held phase."""
     expected = ("rb_current", "in_offset", "supply", "trim0_level", "trim1_level", "trim2_level", "leg_top")
     if channel.clocked:
         expected += ("clock_level",)
@@ -206,34 +209,34 @@ def check_operating_point(code, checks, vdd, channel=AP):
 
     if channel.clocked:
         level = checks["clock_level"]
-        if abs(level - vdd) > TRIM_LEVEL_TOLERANCE * vdd:
-            raise BenchError(f"chop_clk sits at {level:.3g} V, not {vdd:g} V, so the choppers are not held in phase 1")
+        wanted = vdd if phase == 1 else 0.0
+        if abs(level - wanted) > TRIM_LEVEL_TOLERANCE * vdd:
+            raise BenchError(
+                f"chop_clk sits at {level:.3g} V, not {wanted:g} V, so the choppers are not held in phase {phase}"
+            )
 
 
 # ONE CODE
 
-def measure_code(code, settings, run=None, legs=None, channel=AP, shunt_ohm=None):
-    """Low corner at one code, from a fresh deck and a fresh raw file.
+def measure_code(code, settings, run=None, legs=None, channel=AP, phase=1):
+    """Low corner at one code and held phase, from a fresh deck and a fresh raw file.
 
     The voltage across the trim legs at this code goes into legs, where one is given.
-    A shunt_ohm puts that resistor across in and vref, in a deck of its own name.
     """
     run = run or ngspice.run_deck
-    name = deck_name(code, channel)
-    title = deck_title(code, channel)
-    if shunt_ohm is not None:
-        name += "_shunt"
-        title += " with shunt"
+    name = deck_name(code, channel, phase)
+    title = deck_title(code, channel, phase)
+    where = f"code {code}" + (f" phase {phase}" if channel.clocked else "")
     try:
-        output, raw_file, log = run_fresh(settings, name, deck_text(code, settings, channel, shunt_ohm, name, title), run)
+        output, raw_file, log = run_fresh(settings, name, deck_text(code, settings, channel, phase), run)
     except ngspice.SimulationError as error:
-        raise BenchError(f"code {code}: {error}") from None
+        raise BenchError(f"{where}: {error}") from None
 
     try:
         checks = printed_checks(output)
-        check_operating_point(code, checks, settings.vdd, channel)
+        check_operating_point(code, checks, settings.vdd, channel, phase)
     except BenchError as error:
-        raise BenchError(f"code {code}: {error} (log {log})") from None
+        raise BenchError(f"{where}: {error} (log {log})") from None
     if legs is not None:
         legs[code] = checks["leg_top"]
 
@@ -243,7 +246,7 @@ def measure_code(code, settings, run=None, legs=None, channel=AP, shunt_ohm=None
         check_sweep(frequency, channel)
         return corner.low_corner(frequency, response, channel.reference_hz)
     except (raw.RawFileError, corner.MeasureError, BenchError) as error:
-        raise BenchError(f"code {code}: {error}") from None
+        raise BenchError(f"{where}: {error}") from None
 
 
 def check_sweep(frequency, channel=AP):
@@ -283,233 +286,23 @@ def figure_lines(chosen, f_low, legs=None, judged_hz=None):
     return lines
 
 
-# INPUT CURRENT WHILE CHOPPING
-# in is forced 2 mV above and below vref by a source, with the clock running, and the
-# mean current from that source over whole chop periods is the current into in.
-
-FORCE_V = 2e-3
-
-# F_CHOP_HZ is the fixture's f_chop. The window is found from the clock's own edges, so a
-# fixture with a slower clock leaves too few edges and fails rather than averaging part periods.
-F_CHOP_HZ = 50e3
-
-# check_settled refuses a window whose halves differ, so a slower loop asks for more
-# SETTLE_PERIODS instead of passing unsettled. Until the ripple loop has settled to
-# microvolts, the op-amp's tail drifts and the pair's gate capacitance carries picoamperes
-# into in. With in forced, the loop rings for about 2 ms at tt, so the window waits 2 ms.
-SETTLE_PERIODS = 100
-
-# The ripple loop's demodulator repeats every two periods, and the current of one period
-# differs from the next by about 2 pA, so the window is taken in pairs of periods, ten
-# pairs a half.
-WINDOW_PERIODS = 40
-MAX_STEP_S = 0.2e-6
-CURRENT_CHECK_MARK = "input_check"
-FORCE_TOLERANCE_V = 0.05e-3
-
-# 0.2 pA at 2 mV is a 10 Gohm shunt, which moves a 0.3 Hz corner by 5%.
-SETTLED_TOLERANCE_A = 0.2e-12
-
-
-def input_deck_name(sign):
-    return f"lfp_input_{'plus' if sign > 0 else 'minus'}"
-
-
-def input_deck_title(code, sign):
-    return f"mudprobe_lfp input current at code {code}, in {'above' if sign > 0 else 'below'} vref"
-
-
-def input_deck_text(code, sign, settings):
-    """Chopping transient at one code with in forced FORCE_V above or below vref."""
-    raw_name = input_deck_name(sign) + ".raw"
-    stop = (SETTLE_PERIODS + WINDOW_PERIODS + 1) / F_CHOP_HZ
-
-    return deck_head(input_deck_title(code, sign), settings) + f""".include "{LFP_FIXTURE}"
-
-{PINS}vsignal sig vss dc 0
-vclock clock_source vss pulse(0 {{vdd}} {{0.5/f_chop}} {{edge}} {{edge}} {{0.5/f_chop-edge}} {{1/f_chop}})
-
-* FORCED INPUT
-* The source sits on vref_source rather than vref, so in holds still and the electrode's
-* 1 nF carries no current that would add to the source's.
-vforce in vref_source dc {sign * FORCE_V!r}
-
-.save v(in) v(vref) v(vdd) v(vss) v(chop_clk) i(vforce) {RB_CURRENT}
-
-.control
-set filetype=binary
-
-* CODE
-alterparam code={code}
-reset
-
-* OPERATING POINT
-* The pulse starts at vss, so this static point and its currents are phase 2's.
-op
-let in_offset = v(in) - v(vref)
-let supply = v(vdd) - v(vss)
-let static_current = -i(vforce)
-{bias_check(CURRENT_CHECK_MARK)}echo "{CURRENT_CHECK_MARK} in_offset $&in_offset"
-echo "{CURRENT_CHECK_MARK} supply $&supply"
-echo "{CURRENT_CHECK_MARK} static_current $&static_current"
-
-* CHOPPING
-tran {MAX_STEP_S:g} {stop:g} 0 {MAX_STEP_S:g}
-write {raw_name} v(chop_clk) i(vforce)
-.endc
-
-.end
-"""
-
-
-def window_edges(time, clock, vdd, settle_periods=SETTLE_PERIODS, window_periods=WINDOW_PERIODS):
-    """Rising clock edges that bound the window's whole periods, after settle_periods edges."""
-    time = np.asarray(time, dtype=float)
-    clock = np.asarray(clock, dtype=float)
-    above = clock > vdd / 2
-    rising = np.flatnonzero(~above[:-1] & above[1:])
-    needed = settle_periods + window_periods + 1
-    if rising.size < needed:
-        raise BenchError(f"chop_clk rose {rising.size} times, fewer than the {needed} that the window needs")
-
-    def edge(index):
-        before, after = rising[index], rising[index] + 1
-        step = (vdd / 2 - clock[before]) / (clock[after] - clock[before])
-        return time[before] + step * (time[after] - time[before])
-
-    return np.array([edge(index) for index in range(settle_periods, needed)])
-
-
-def whole_periods(time, clock, vdd, settle_periods=SETTLE_PERIODS, window_periods=WINDOW_PERIODS):
-    """Start, middle and end of the window, at rising clock edges after settle_periods edges.
-
-    The window holds window_periods whole periods, an even number, so that its halves are whole too.
-    """
-    edges = window_edges(time, clock, vdd, settle_periods, window_periods)
-    return edges[0], edges[window_periods // 2], edges[-1]
-
-
-def pair_median_current(time, current, edges):
-    """Median over the edges' span of the mean current of each two whole periods.
-
-    ngspice's current carries an occasional step of a fraction of a femtocoulomb in a single
-    period, from its time-step control (about 13 pA for one period in 200 at tt), which the
-    median leaves out where a mean would keep it.
-    """
-    if (len(edges) - 1) % 2:
-        raise BenchError(f"{len(edges) - 1} periods do not make whole pairs")
-    means = [mean_current(time, current, start, end) for start, end in zip(edges[:-2:2], edges[2::2])]
-    return float(np.median(means))
-
-
-def mean_current(time, current, start, end):
-    """Mean of a current between two times, trapezoidal over the simulator's own points."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if not time[0] <= start < end <= time[-1]:
-        raise BenchError(f"window {start:g} to {end:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
-    inside = (time > start) & (time < end)
-    points = np.concatenate(([start], time[inside], [end]))
-    values = np.concatenate(
-        ([np.interp(start, time, current)], current[inside], [np.interp(end, time, current)])
-    )
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (end - start))
-
-
-def check_settled(first, second):
-    """Refuse a window whose two halves disagree, because the loop was still settling or the run is too coarse."""
-    if abs(second - first) > SETTLED_TOLERANCE_A:
-        raise BenchError(
-            f"mean current into in moved from {first * 1e12:.4g} to {second * 1e12:.4g} pA between the window's halves, "
-            f"more than {SETTLED_TOLERANCE_A * 1e12:g} pA, so it had not settled"
-        )
-
-
-def check_forced_point(sign, checks, vdd):
-    expected = ("rb_current", "in_offset", "supply", "static_current")
-    missing = [name for name in expected if name not in checks]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)} from the operating point")
-    if abs(checks["supply"] - vdd) > VDD_TOLERANCE_V:
-        raise BenchError(f"supply is {checks['supply']:.4g} V, not SIGNOFF_VDD = {vdd:g} V")
-    check_bias_current(checks["rb_current"])
-    offset = checks["in_offset"]
-    if abs(offset - sign * FORCE_V) > FORCE_TOLERANCE_V:
-        raise BenchError(f"v(in) - vref is {offset * 1e3:.4g} mV, not {sign * FORCE_V * 1e3:g} mV")
-
-
-def measure_input_current(code, sign, settings, run=None):
-    """Static and chopping mean current into in, with in forced FORCE_V above (sign 1) or below (sign -1) vref."""
-    run = run or ngspice.run_deck
-    name = input_deck_name(sign)
-    title = input_deck_title(code, sign)
-    where = f"in {'above' if sign > 0 else 'below'} vref"
-
-    try:
-        output, raw_file, log = run_fresh(settings, name, input_deck_text(code, sign, settings), run)
-        checks = ngspice.printed_checks(output, CURRENT_CHECK_MARK)
-    except ngspice.SimulationError as error:
-        raise BenchError(f"{where}: {error}") from None
-    try:
-        check_forced_point(sign, checks, settings.vdd)
-        plot = titled_plot(raw_file, title)
-        if plot.is_complex:
-            raise BenchError(f"raw file {raw_file} holds no transient")
-        time = plot["time"].real
-        edges = window_edges(time, plot["v(chop_clk)"].real, settings.vdd)
-        half = len(edges) // 2
-        # ngspice's branch current flows from in through the source, so the current into in is its negative.
-        current = -plot["i(vforce)"].real
-        chopping = pair_median_current(time, current, edges)
-        check_settled(pair_median_current(time, current, edges[:half + 1]), pair_median_current(time, current, edges[half:]))
-    except (raw.RawFileError, BenchError) as error:
-        raise BenchError(f"{where}: {error} (log {log})") from None
-    return checks["static_current"], chopping
-
-
-def shunt_ohm(static, chopping):
-    """Resistance across in and vref that chopping adds, from the currents at +FORCE_V and -FORCE_V.
-
-    static and chopping are pairs of (current above, current below). The static pair is
-    the clamp's own R_p and any static path, which the AC runs already hold, so only the
-    change that chopping makes is a shunt. None when chopping changes nothing.
-    """
-    conductance = ((chopping[0] - chopping[1]) - (static[0] - static[1])) / (2 * FORCE_V)
-    if conductance == 0:
-        return None
-    return 1 / conductance
-
-
-def input_lines(static, chopping, shunt, f_low_static):
-    lines = [
-        f"f_low_static_hz = {f_low_static:.6g}",
-        f"input_above_pa = {chopping[0] * 1e12:.6g}",
-        f"input_below_pa = {chopping[1] * 1e12:.6g}",
-        f"input_static_above_pa = {static[0] * 1e12:.6g}",
-        f"input_static_below_pa = {static[1] * 1e12:.6g}",
-    ]
-    lines.append(f"shunt_gohm = {shunt / 1e9:.6g}" if shunt is not None else "shunt_gohm = inf")
-    return lines
-
-
 # VARIANT
+# The chopped nodes reach in only through the pair's gate capacitance, so in periodic steady
+# state chopping adds no DC current and no conductance at in. A static path at in can differ
+# between the chopper states only, and the chopped pin sees the mean of the two, so the
+# search judges the chosen code in both held phases instead of running a chopping transient.
+
+def judged_corner(corners, target_hz):
+    """The corner of whichever phase lies further from the target in ratio, phase 1 on a tie."""
+    return max(corners.values(), key=lambda f_low: abs(math.log(f_low / target_hz)))
+
 
 def search_lfp(settings, run=None, legs=None):
-    """Search in phase 1, the input current while chopping at the chosen code, and the corner with its shunt."""
+    """Search in phase 1, the chosen code again in phase 2, and the corner judged of the two."""
     chosen, f_low = search(settings, run, legs, LFP)
-    above = measure_input_current(chosen, 1, settings, run)
-    below = measure_input_current(chosen, -1, settings, run)
-    static = (above[0], below[0])
-    chopping = (above[1], below[1])
-    shunt = shunt_ohm(static, chopping)
-
-    # A negative shunt, chopping drawing less than the clamp alone, would lower the corner and,
-    # as a negative resistor, can throw the AC run's operating point away, so only a shunt that
-    # conducts enters the corner; the printed shunt_gohm keeps its sign.
-    judged_hz = f_low[chosen]
-    if shunt is not None and shunt > 0:
-        judged_hz = measure_code(chosen, settings, run, None, LFP, shunt)
-    return chosen, f_low, judged_hz, input_lines(static, chopping, shunt, f_low[chosen])
+    corners = {1: f_low[chosen], 2: measure_code(chosen, settings, run, None, LFP, phase=2)}
+    extra = [f"f_low_phase{phase}_hz = {corners[phase]:.6g}" for phase in corners]
+    return chosen, f_low, judged_corner(corners, LFP.target_hz), extra
 
 
 def channel_from(arguments):

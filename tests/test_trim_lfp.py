@@ -122,8 +122,6 @@ def test_variant_point_without_the_clock_is_refused():
         trim.check_operating_point(4, checks, 1.8, trim.LFP)
 
 
-
-
 # JUDGED CORNER
 
 @pytest.mark.parametrize(
@@ -211,7 +209,7 @@ def with_shunt(deck, log):
     return ngspice.run_deck(deck, log)
 
 
-def test_known_shunt_raises_the_judged_corner_by_its_conductance(tmp_path):
+def test_known_shunt_raises_the_searched_corner_by_its_conductance(tmp_path):
     # A 30 Gohm shunt beside R_p of 0.5 Gohm at code 4 raises the corner by R_p / R_shunt, 1.7%,
     # or 5.3 mHz with the electrode's 1 nF. The corner is read between sweep points 4.7% apart,
     # and its interpolation error changes by at most 1.5% of that rise between the two runs,

@@ -19,7 +19,7 @@ rclock clock_source chop_clk 1k
 xbias vdd vss pb nb mudprobe_bias
 xclock vdd vss chop_clk p1 p1_n p2 p2_n mudprobe_chopclk
 xclamp vss in vref nb trim0 trim1 trim2 settle_n mudprobe_clamp_lfp
-xamp vdd vss in fb amp pb p1 p1_n p2 p2_n mudprobe_chopamp
+xamp vdd vss in fb amp vref pb p1 p1_n p2 p2_n mudprobe_chopamp
 xdivider out fb vref vss mudprobe_divider
 
 * BIAS MONITOR

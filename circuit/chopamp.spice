@@ -1,6 +1,6 @@
 * mudprobe chopped two-stage Miller op-amp
 
-.subckt mudprobe_chopamp vdd vss inp inn out pb p1 p1_n p2 p2_n
+.subckt mudprobe_chopamp vdd vss inp inn out top_reference pb p1 p1_n p2 p2_n
 
 * TAIL
 * four pb copies give 4 uA, 2 uA a pair device; the other 14 uA go to the second stage,
@@ -164,12 +164,13 @@ xsamplebhold sample_b_bottom p1 hold_b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=
 xsampleb sample_b_top sample_b_bottom sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * LOOP REFERENCES
+* top_reference is the channel's vref, where out rests within the pair's offset times the gain, a few
+* tens of millivolts. Each hold then rests as near common, and its leak carries almost nothing. In
+* steady state a sample hands top_reference the charge that it took one phase before, so vref sees only
+* the ripple's share. From a PMOS diode under vdd, top_reference sat 0.27 V above out at ff_hot, and the
+* charge that the leaks drew from out at every edge was 1.8 mVpp of ripple at ss_cold.
 * About 8 nA from three long pb copies in series runs through the leak bias into the NMOS diode at
-* common. Another 8 nA sets sink_gate, whose NMOS copy draws it from a PMOS diode under vdd at
-* top_reference, which rests within 0.3 V of out. Both nodes take the samples' charge at every edge,
-* and 2 pF each holds them. Keep top_reference's sink off common, because in a static phase sample_a
-* ties common to out through 1 pF. With the sink's gate on common that path reached hold_b and moved
-* the gain at 100 Hz by 0.15 dB and the high corner from 17.9 to 16.9 kHz at tt.
+* common, which takes the samples' charge at every edge and 2 pF holds.
 * The pb copies are L=15, because the kit's ss model of pfet_01v8 at W=0.42 L=20 has a negative Pclm.
 xreferencesource1 reference1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreferencesource2 reference2 pb reference1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -195,14 +196,7 @@ xleakbias18 leak_gate leak_gate common vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=
 xleakbias19 leak_gate leak_gate common vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xleakbias20 leak_gate leak_gate common vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcommon common common vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsinksource1 sink1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsinksource2 sink2 pb sink1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsinksource3 sink_gate pb sink2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsinkdiode sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreferencesink top_reference sink_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreferencediode top_reference top_reference vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcommoncap common vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xreferencecap top_reference vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * HOLD LEAKS
 * The twenty leak bias units share the reference current in weak inversion, so a unit at leak_gate

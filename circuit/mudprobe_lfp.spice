@@ -12,7 +12,7 @@ xclock vdd vss chop_clk p1 p1_n p2 p2_n mudprobe_chopclk
 xclamp vss in vref nb trim0 trim1 trim2 settle_n mudprobe_clamp_lfp
 
 * CHOPPED AMPLIFIER
-xamp vdd vss in fb out pb p1 p1_n p2 p2_n mudprobe_chopamp
+xamp vdd vss in fb out vref pb p1 p1_n p2 p2_n mudprobe_chopamp
 
 * FEEDBACK DIVIDER
 xdivider out fb vref vss mudprobe_divider

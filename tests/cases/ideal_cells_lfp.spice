@@ -15,7 +15,7 @@ rleg_bottom vg vss 1meg
 * CHOPPED OP-AMP
 * A static path from inp to mid-supply conducts in phase 2 only, 1 / 5 Gohm with p2 at vdd,
 * so phase 2's corner lies 0.0318 Hz above phase 1's.
-.subckt mudprobe_chopamp vdd vss inp inn out pb p1 p1_n p2 p2_n
+.subckt mudprobe_chopamp vdd vss inp inn out top_reference pb p1 p1_n p2 p2_n
 eamp out vss inp inn 1e5
 vmid mid vss {vdd/2}
 bpath inp mid i = v(inp, mid) * v(p2, vss) / ({vdd} * 5e9)

@@ -67,7 +67,10 @@ if abs(in_error) gt 1e-3
 end
 
 * CHOPPING TRANSIENT
+* The transient opens a plot of its own, so the check's offset crosses over as a variable.
+set operating_offset = $&offset
 tran 0.1u $stop_time 0 0.2u
+let offset = $operating_offset
 
 * RIPPLE LOOP SETTLING
 * The integrator is read against vss, which its leak holds it to. Its mean over the vss

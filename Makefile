@@ -293,7 +293,7 @@ row_summary = cat $(1) | awk ' \
 	/^row / { rows++; if ($$0 !~ /^row [^,]+, (met|measured)/) { sub(/^row /, ""); missed = missed (missed ? "; " : "") $$0 } } \
 	END { if (rows) printf "%d rows printed, %s.", rows, missed ? "not met: " missed : "every one met or measured" }'
 
-sweeps/lfp_crossings.toml: sweeps/lfp_crossings.py
+sweeps/lfp_crossings.toml: sweeps/lfp_crossings.py sweeps/crossings.py
 	$(PYTHON) sweeps/lfp_crossings.py $@
 
 lfp-crossings: build sweeps/lfp_crossings.toml

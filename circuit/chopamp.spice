@@ -54,14 +54,15 @@ xpairb16 drain_b inn tail tail sky130_fd_pr__pfet_01v8_lvt w=48 l=7 ad=13.92 as=
 * The gates are p2_n and p1_n, so both pairs of switches stay on through the dead time and the pair's
 * drains never float. Driven by p1 and p2, the drains charged up in the dead time and kicked first
 * by 0.65 mV at every edge at ss_cold.
-* lvt NMOS of W=0.42 L=0.15, the smallest that the kit models, because the legs sit near 0.67 V,
-* where a standard-Vt switch reaches megohms at ss_cold. The on-resistance of a few kohm is far below
-* the pair's drain impedance. Each switch moves about 0.4 fC of channel charge at one edge and takes it
-* back at the next, so only the mismatch of those charges stays as offset, under a microvolt at the input.
-xch2a1 drain_a p2_n leg_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xch2b1 drain_b p2_n leg_y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xch2a2 drain_a p1_n leg_y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xch2b2 drain_b p1_n leg_x vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* lvt NMOS of W=2 L=0.15, because the legs sit near 0.72 V, where a standard-Vt switch reaches megohms
+* at ss_cold, and each switch carries half the pair's current. At W=0.42 the body effect left a switch
+* near its threshold at fs, 0 C and 1.62 V. It dropped 0.1 V there, and 10 mV less supply cut the pair's
+* drains off the mirror. At W=2 the drop is 6 mV. Each switch moves about 2 fC of channel charge at one
+* edge and takes it back at the next, so only the mismatch of those charges stays as offset.
+xch2a1 drain_a p2_n leg_x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2b1 drain_b p2_n leg_y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2a2 drain_a p1_n leg_y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xch2b2 drain_b p1_n leg_x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MIRROR LOAD
 * Each leg is two W=16 L=20 units in series, an L of 40 that the kit's 20 um bins do not offer,

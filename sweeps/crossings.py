@@ -29,19 +29,24 @@ def corner(name, process, vdd, temp, passives=None):
     return "\n".join(lines) + "\n"
 
 
-def crossings():
-    text = HEAD
-    for process in SKEWED:
-        text += corner(process, process, 1.8, 27)
+def crossing_corners(passives_corners):
+    text = ""
     for process in PROCESSES:
         for temperature, temp in TEMPERATURES.items():
             for supply, vdd in SUPPLIES.items():
-                for passives in PASSIVES:
+                for passives in passives_corners:
                     if (process, temperature, supply, passives) in INCLUDED:
                         continue
                     name = f"{process}_{temperature}_{supply}" + (f"_rc_{passives}" if passives else "")
                     text += corner(name, process, vdd, temp, passives)
     return text
+
+
+def crossings():
+    text = HEAD
+    for process in SKEWED:
+        text += corner(process, process, 1.8, 27)
+    return text + crossing_corners(PASSIVES)
 
 
 if __name__ == "__main__":

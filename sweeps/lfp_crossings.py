@@ -2,13 +2,11 @@
 import sys
 from pathlib import Path
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-TEMPERATURES = {"cold": 0, "hot": 70}
-SUPPLIES = {"low": 1.62, "high": 1.98}
-PASSIVES = ("low", "high")
+from crossings import crossing_corners
 
-# The variant's own ss_cold and ff_hot come with the included configuration.
-INCLUDED = {("ss", "cold", "low", "high"), ("ff", "hot", "high", "low")}
+# The variant's crossings take the resistors and capacitors low and high only, against
+# the transistors. Its ss_cold and ff_hot come with the included configuration.
+PASSIVES = ("low", "high")
 
 HEAD = """\
 # Crossing corners of the LFP variant, run outside CI by make lfp-crossings.
@@ -19,23 +17,8 @@ include = "signoff/lfp.toml"
 """
 
 
-def corner(name, process, vdd, temp, passives):
-    lines = ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
-    lines += [f'res = "{passives}"', f'cap = "{passives}"']
-    return "\n".join(lines) + "\n"
-
-
 def crossings():
-    text = HEAD
-    for process in PROCESSES:
-        for temperature, temp in TEMPERATURES.items():
-            for supply, vdd in SUPPLIES.items():
-                for passives in PASSIVES:
-                    if (process, temperature, supply, passives) in INCLUDED:
-                        continue
-                    name = f"{process}_{temperature}_{supply}_rc_{passives}"
-                    text += corner(name, process, vdd, temp, passives)
-    return text
+    return HEAD + crossing_corners(PASSIVES)
 
 
 if __name__ == "__main__":

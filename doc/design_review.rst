@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed against the specification before the first circuit, and a second reading of the plan added two cases. Reviews of the landed channel and of the drawn channel added more. Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every finding of the AP channel is now delivered, by the test or run in its row, and case 6 says what its record can and cannot show. The review of the LFP variant's plan follows in its own section, where case L13 is delivered only in part.
+The plan of the channel was reviewed against the specification before the first circuit, and a second reading of the plan added two cases. Reviews of the landed channel and of the drawn channel added more. Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every finding of the AP channel is now delivered, by the test or run in its row, and case 6 says what its record can and cannot show. The review of the LFP variant's plan and the review of its landed first cut follow in sections of their own.
 
 Findings of the plan's review
 -----------------------------
@@ -270,7 +270,7 @@ A review of the drawn channel measured its layout and abstract, ran the crossing
 Review of the LFP variant's plan
 --------------------------------
 
-The plan of the chopper-stabilised variant was reviewed before its first circuit. That review numbers its cases 11 to 17, in its second round, and this section keeps its numbers with the prefix L, since the rows above already use 11 to 17 for other cases. Each row gives the fix in the variant's first cut and the run that covers it. The figures come from the whole run `signoff run signoff/lfp.toml`, on the variant's schematic cells with the shared bias and divider extracted. That run ended in SIGNOFF PASS, and its fault check caught the crossed choppers.
+The plan of the chopper-stabilised variant was reviewed before its first circuit. That review numbers its cases 11 to 17, in its second round, and this section keeps its numbers with the prefix L, since the rows above already use 11 to 17 for other cases. Each row gives the fix as the variant now stands and the run that covers it. The figures come from the whole run `signoff run signoff/lfp.toml` that the README's results give, on the variant's schematic cells with the shared bias and divider extracted. That run ended in SIGNOFF PASS, and its fault check caught the crossed choppers.
 
 .. list-table::
    :header-rows: 1
@@ -286,43 +286,107 @@ The plan of the chopper-stabilised variant was reviewed before its first circuit
      - A chopper at the pair's gates switches the pair's gate capacitance between in and fb, a resistor of about 1 Mohm whose thermal noise current into the electrode's 1 nF gives tens of uVrms over 1 Hz to 300 Hz.
      - serious
      - No chopper at in. The pair of mudprobe_chopamp is the AP op-amp's, unswitched, and CH2 and CH3 chop the mirror.
-     - The lfp_noise bench takes the pair's share unfolded from the per-device summary (0.55 to 0.56 uVrms at every corner). The lfp_trim bench's chopping transient with in forced 2 mV above and below vref prints the current into in (5.74 and -1.97 pA at tt against 3.99 and -3.77 pA with the clock held, which differ by the same amount above and below vref).
+     - The lfp_noise bench takes the pair's share unfolded from the per-device summary (0.55 to 0.56 uVrms at every corner).
      - delivered
    * - L12
      - The same switched resistance, raised by the loop, shunts R_p with about 150 Mohm and holds the low corner above 1 Hz, while a static-phase ac run cannot see it.
      - serious
      - As L11.
-     - The lfp_trim bench prints shunt_gohm from that transient, the change that chopping makes to the pin's conductance (negative and beyond 80 Gohm at every corner, so no shunt enters the corner), and f_low_hz is the chosen code's corner with a conducting shunt in parallel. The row lfp_f_low holds 0.1 to 1 Hz (0.288 to 0.313 Hz).
+     - With no chopper at in, the chopped nodes reach in only through the pair's gate capacitance, so chopping adds no conductance there in periodic steady state. The lfp_trim bench judges the chosen code's corner in both held phases, and the row lfp_f_low holds 0.1 to 1 Hz (0.288 to 0.314 Hz). A chopping transient that read the pin's current did not converge with the time step (case L30), and the trim search no longer runs it.
      - delivered
    * - L13
      - A DC current into in through 0.5 Gohm shifts the input by millivolts, from charge injection at in or from junction leakage that does not cancel.
      - moderate
      - No switch on in beyond the settle switch. The only junctions on in are Mp's first drain and the settle switch's drain, both in the vref well with no bias at rest.
-     - The row lfp_input_error holds the mean of in - vref over the gain window while chopping within 1 mV at every corner (0.009 mV at worst, ss_cold). The lfp_trim transient runs at ff_hot too. The row's window ends 11 ms after release, so it does not show the steady shift of a DC current into in, and the pending row lfp_input_error_steady keeps that open.
-     - partly delivered
+     - The row lfp_input_error holds the mean of in - vref over the gain window while chopping within 1 mV at every corner (0.0047 mV at worst, ss_cold). Its window ends 5 ms after release, so the row lfp_input_error_steady judges the steady in - vref, the static current at in times R_p with the clock held in each phase, at every corner (under 50 nV).
+     - delivered
    * - L14
      - The ripple loop's integrator sees the output only through the sense capacitor, so in a static phase its operating point is set by gmin and leakage, at a rail or anywhere.
      - moderate
      - A one-unit diode gives the integrator a DC gain of about 20, its state in a static phase.
-     - lfp_ac, lfp_stability and lfp_noise print the integrator's voltage in each phase's operating-point check and void a phase where it lies within 0.2 V of a rail (0.265 to 0.422 V over both phases and the three corners). The lfp_function bench prints the loop's settling after chopping starts (225 to 637 us, the longest at ff_hot).
+     - lfp_ac, lfp_stability and lfp_noise print the integrator's voltage in each phase's operating-point check and void a phase where it lies within 0.2 V of a rail (0.265 to 0.422 V over both phases and the three corners). The lfp_function bench prints the loop's settling after chopping starts (219 to 347 us, the longest at ff_hot).
      - delivered
    * - L15
      - Chopping transients are slow, about 25 s of one core a millisecond, so ten tone cycles or thirty power-ups would not fit in CI.
      - minor
-     - The function bench fits one cycle of the 100 Hz tone and chops for 11 ms, and the ripple samples start from an operating point.
-     - In the whole run each function run took 232 to 328 s with every core busy, each ripple sample about 90 s, and the whole variant 11.6 minutes on eight cores. The ripple samples start from an operating point and chop for 1.6 ms. The pending row lfp_input_error_steady records what this shortening leaves out: the row's window ends 11 ms after release, inside the clamp's 0.5 s time constant.
+     - The function bench fits one cycle of a 250 Hz tone and chops for 5 ms, the ripple samples start from an operating point and chop for 1.2 ms, and the steady input error comes from held phases.
+     - The whole run of signoff/lfp.toml runs in CI, and `.ci/run` on a clean clone with an empty HOME took 143 core-minutes of CPU (user and sys) and 41 minutes of wall time, with `make lfp-crossings` running on the same eight cores beside it.
      - delivered
    * - L16
      - f_chop is only about twice the high corner at ff_hot, so the ripple sits inside the channel's loop there, while a ripple row at tt alone would not see it.
      - minor
      - The ripple loop holds at every corner, not only over the samples at tt.
-     - The row lfp_ripple runs the lfp_ripple bench at tt, ss_cold and ff_hot (2.33 mVpp at worst, at ff_hot), beside lfp_ripple_mismatch over 30 samples at tt (2.02 mVpp in the worst sample).
+     - The row lfp_ripple runs the lfp_ripple bench at tt, ss_cold and ff_hot (0.49 mVpp at worst, at ff_hot), beside lfp_ripple_mismatch over 30 samples at tt (1.78 mVpp in the worst sample) and lfp_ripple_mismatch_extremes over 10 samples at each of ss_cold and ff_hot (1.78 mVpp).
      - delivered
    * - L17
      - A standard-Vt switch at 0.8 V measures about 1.8 Mohm at ss_cold.
      - minor
      - CH2, CH3 and the ripple loop's switches at the mirror's nodes are nfet_01v8_lvt, and the loop's switches near mid-rail are lvt transmission gates.
      - The row lfp_stability holds the phase margin in both static phases at every corner (95.1 degrees at worst, ss_cold, phase 2).
+     - delivered
+
+Review of the landed LFP variant
+--------------------------------
+
+A review of the landed first cut of the variant ran its benches at tt, ss_cold, ff_hot and six crossings, its ripple under mismatch at all three corners and its trim transient at finer steps, and read its documents against a clean-clone CI run. Its fifth round numbers the cases 28 to 35, and this section keeps those numbers with the prefix L, since the rows above already use 28 to 34. The figures come from the whole run that the README's results give, and from runs/lfp_crossings.md and runs/lfp_mismatch.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - L28
+     - The ripple misses 4 mVpp under mismatch at ss_cold, in 3 of 20 samples, while only tt's samples ran in CI.
+     - serious
+     - The sampling capacitors return their top plates to vref, where out rests, instead of to a reference from a PMOS diode and a sink mirror. Each hold's leak then carries almost nothing, and the edge kick that it caused is gone (doc/failures.rst, the note on the ripple under mismatch).
+     - lfp_ripple_mismatch over 30 samples at tt (1.78 mVpp) and lfp_ripple_mismatch_extremes over 10 samples at each of ss_cold and ff_hot (1.78 mVpp) in CI. runs/lfp_mismatch.md gives 30 samples at each of ss_cold and ff_hot, 2.13 mVpp and 1.99 mVpp at worst, under the 3.2 mVpp target.
+     - delivered
+   * - L29
+     - The ripple window may open before the loop settles, and one sample settled at 1.33 ms.
+     - moderate
+     - With top_reference on vref the loop settles faster. The ripple bench chops for 1.2 ms, reads the last 10 periods, and voids a sample whose loop settles later than 20 periods before the end.
+     - The ripple bench prints the settling time and the window's start. The loop settled within 393 us at the three corners of the whole run, within 531 us over the 30 samples at ff_hot of runs/lfp_mismatch.md, and within 664 us at the crossings, at ss, 70 C and 1.62 V with the passives high (runs/lfp_crossings.md).
+     - delivered
+   * - L30
+     - The pin current while chopping, which the trim search read and entered as a shunt, does not converge with the time step.
+     - serious
+     - The trim search judges the chosen code in both held phases and keeps no chopping figure, so its shunt branch is gone. The bench lfp_input reads the steady in - vref as the static current at in times R_p, with the clock held in each phase.
+     - The row lfp_input_error_steady at every corner (0.00005 mV at worst, ss_cold) and at every crossing in runs/lfp_crossings.md, and the pending row lfp_input_error_steady is closed. tests/test_trim_lfp.py covers the judgement of the two held phases.
+     - delivered
+   * - L31
+     - The noise estimate's margin rests on the sink mirror that set top_reference, which carried the bias's flicker to one hold in a held phase.
+     - moderate
+     - The sink mirror is gone with the move of top_reference to vref, so no bias device of the ripple loop sits on a hold.
+     - The row lfp_noise (1.21 uVrms at worst, ff_hot, phase 2, and 1.18 uVrms at ss_cold against 1.42 before), and 1.26 uVrms at fs, 70 C, 1.62 V with the passives high at worst over the crossings, under the 1.3 uVrms target.
+     - delivered
+   * - L32
+     - The clock's dead time has 1.3 ns of margin at ff, 0 C, 1.98 V with the passives low.
+     - minor
+     - None needed. The phase generator is unchanged.
+     - lfp_clock at every crossing (runs/lfp_crossings.md, 11.34 ns at ff, 0 C, 1.98 V with the passives low at worst).
+     - delivered
+   * - L33
+     - The documents call the limits the plan's, say that the crossed-chopper fault turns the loop positive, and give figures that no record holds.
+     - minor
+     - The README gives the variant's budget as the project's own limits with their targets, says what the stability bench sees with the fault, and takes each figure from the whole run or a record in runs/. The figures without a record (pin currents while chopping, run times, the ripple at 1.1 ms, the shunt) are gone with the benches that made them.
+     - The README's results and records against the whole run, runs/lfp_crossings.md and runs/lfp_mismatch.md.
+     - delivered
+   * - L34
+     - The static gain has 0.36 dB of margin at fs, 70 C, 1.62 V, and lfp_function had not run at any crossing.
+     - minor
+     - None needed.
+     - lfp_function at fs, 70 C, 1.62 V with the passives low and high in runs/lfp_crossings.md (39.64 dB with the passives low and high).
+     - delivered
+   * - L35
+     - The variant has no supply-rejection row, and its held phases pass either rail through the ripple loop's reference mirror.
+     - moderate
+     - The rows lfp_psrr_vdd and lfp_psrr_vss judge the rejection of a 10 mV tone at 297.6 Hz on each rail while chopping against 50 dB. The reference mirror is gone (case L31). The crossings found 34.5 dB at fs, 0 C and 1.62 V with the passives low, where CH2's narrow switches lost their drive, and those switches are now wider (doc/failures.rst). The README says that held-phase figures do not stand for the chopped channel.
+     - lfp_psrr_vdd and lfp_psrr_vss at every corner (74.7 dB at worst, ss_cold) and at every crossing in runs/lfp_crossings.md (74.4 dB at worst, fs, 0 C and 1.62 V with the passives high).
      - delivered
 
 Changes from the plan

@@ -293,7 +293,7 @@ With L = 4 um, the correcting transconductor's drain conductance loaded the mirr
 Static coupling through the loop's common node
 ----------------------------------------------
 
-In a static phase one sampling capacitor ties out to the loop's common node through 1 pF, and the gate of the reference sink sat on that node, so out reached the other hold. The gain at 100 Hz moved to 40.09 dB and the high corner to 16.9 kHz at tt (`signoff sim signoff/lfp.toml lfp_ac --corner tt`). The sink now takes its gate from a separate 8 nA branch, which gives 39.99 dB and 17.5 kHz.
+In a static phase one sampling capacitor ties out to the loop's common node through 1 pF, and the gate of the reference sink sat on that node, so out reached the other hold. The gain at 100 Hz moved to 40.09 dB and the high corner to 16.9 kHz at tt (`signoff sim signoff/lfp.toml lfp_ac --corner tt`). The sink now takes its gate from a separate 8 nA branch, which gives 39.99 dB and 17.5 kHz. That sink has since been removed, as the note on the ripple under mismatch below says.
 
 Phase margin read from an unwrapped phase
 -----------------------------------------
@@ -314,3 +314,31 @@ Ripple settling measure voided quiet samples
 --------------------------------------------
 
 The ripple bench first measured the loop's settling as the last time the integrator crossed 3 mV from its final value. A sample whose integrator never left that band had no such crossing, the measure failed, and signoff voided the sample's ripple with it (in runs of `signoff sim signoff/lfp.toml lfp_ripple --corner tt` over mismatch samples). The bench now takes the integrator's largest distance first and prints a settling time of 0 when it stays inside the band.
+
+Chopping current at in did not converge
+---------------------------------------
+
+The trim search's chopping transient read the mean current into in with in forced 2 mV above and below vref, and entered a shunt from their difference into the low corner. The fifth round of the design review ran that transient at finer steps and found that the figure does not converge with the time step. At ff_hot the common part read -3.08 pA at 0.2 us, -3.13 pA at 0.05 us and +0.60 pA at 0.02 us, and at ss, 70 C and 1.62 V the current with in below vref read +4.19, -3.88 and +8.97 pA at 0.2, 0.05 and 0.025 us, while the bench's settling check passed in every case. The chopped nodes reach in only through the pair's gate capacitance, so in periodic steady state chopping adds no DC current at in. The trim search now judges the chosen code in both held phases and runs no chopping transient, and the bench lfp_input reads the steady in - vref as the static current at in times R_p, with the clock held in each phase.
+
+Held input point without a solution
+-----------------------------------
+
+lfp_input first swept a hold resistor from 1 ohm to 1e18 ohm. Once the ripple loop's reference moved to vref, ngspice found no solution from scratch at 1 ohm. Its stepping failed, and the transient operating point that it fell back on left the loop's leak gate at 38 mV, first at 0.36 V and the integrator at 14 mV, so the integrator check voided the run at tt (`signoff sim signoff/lfp.toml lfp_input --corner tt`). The deck now sweeps the hold's conductance from 0, the free point, which converges from scratch, to 1 mS, which converges from the free point. At 1 S the held in - vref fell below the last bit of a node near 0.9 V and the held current read exactly 0.
+
+Supply windows lost their check
+-------------------------------
+
+The first supply-rejection deck set its check's window offset in the operating point's plot. The transient opens a plot of its own, where that vector does not exist, so every window's fit failed and both rows had no value at tt (`signoff sim signoff/lfp.toml lfp_psrr --corner tt`). The offset now crosses into the transient's plot as a variable.
+
+Ripple under mismatch at ss_cold
+--------------------------------
+
+The ripple loop's sampling capacitors returned their top plates to top_reference, which a PMOS diode under vdd and an NMOS sink mirror set. top_reference sat far from out, 0.27 V above it at ff_hot by the review's fifth round. Each hold's leak pulls the hold off its steady value by its share of out - top_reference, and the sample then draws that share of charge from out at every edge. The mirror's mismatch moved top_reference further, so the kick grew in the samples. Over the same 10 fixed-seed samples at ss_cold the ripple was 2.07 to 5.02 mVpp, three samples over 4 mVpp, and 1.82 mVpp with nominal devices (`signoff sim signoff/lfp.toml lfp_ripple --corner ss_cold --samples 10`, on the tree before the change). The sink also carried the bias's flicker to one hold in a held phase, which was most of the noise estimate's bias share in phase 2 (case 31 of the review).
+
+top_reference is now the channel's vref, where out rests within tens of millivolts, and the sink mirror is gone. The same command gives 0.43 to 1.83 mVpp over the same samples and 0.31 mVpp with nominal devices, and the loop settles within 369 us. At ff_hot 10 samples give 0.44 to 1.73 mVpp, with the loop settled within 531 us. The noise estimate at ss_cold in phase 2 fell from 1.42 uVrms in the earlier whole run to 1.19 uVrms (`signoff sim signoff/lfp.toml lfp_noise --corner ss_cold`), and the bias's share in it from 1.01 to 0.62 uVrms. These figures come from before CH2's switches were widened (the note on the supply rejection at fs, 0 C and 1.62 V), and runs/lfp_mismatch.md holds the ripple under mismatch with them.
+
+Supply rejection lost at fs, 0 C and 1.62 V
+-------------------------------------------
+
+The first run of `make lfp-crossings` gave 34.5 dB of rejection from vdd and 33.4 dB from vss at fs, 0 C and 1.62 V with the passives low, against 50 dB, while every other crossing kept 55.5 dB or more, the least at fs, 70 C and 1.62 V with the passives low (`signoff sim sweeps/lfp_crossings.toml lfp_psrr`). CH2's switches were lvt NMOS of W = 0.42 um, with their sources on the legs near 0.72 V and their gates at vdd. There the body effect left them near their threshold while each carried 2 uA. A DC sweep of vdd in a copy of the lfp_input deck at that corner, with the clock held, run outside the repository, showed 0.105 V across the switch at 1.62 V, and at 1.60 V the pair's drains rose to the tail and out fell 0.25 V below vref. The supply tone takes vdd 10 mV below 1.62 V, so the output followed it. The same sweep gave 15 mV across the switch at W = 1 um, 5.5 mV at 2 um and 2.3 mV at 4 um. CH2's switches are now W = 2 um, and the same crossing gives 77.5 and 78.5 dB (`signoff sim sweeps/lfp_crossings.toml lfp_psrr --corner fs_cold_low_rc_low`). CH3's switches carry no DC current and stay at W = 0.42 um.
+

@@ -188,54 +188,92 @@ settle_n must stay low until the reference moves by less than 2 uV/ms, about 350
 | mudprobe_bias | circuit/bias.spice | the AP channel's bias, shared and unchanged (drawn) |
 | mudprobe_divider | circuit/divider.spice | the AP channel's divider, shared and unchanged (drawn) |
 | mudprobe_clamp_lfp | circuit/clamp_lfp.spice | the AP clamp's structure with Mp as 32 lvt units in series and the replica as 38 in parallel, and nb legs of 11, 8, 16 and 32 units, so R_p is near 0.5 Gohm at code 4 |
-| mudprobe_chopamp | circuit/chopamp.spice | the AP op-amp's stages with the pair unswitched, CH2 at the pair's drains and CH3 in the mirror (lvt NMOS switches of W = 0.42 um), and a ripple-reduction loop of about 0.2 uA: two sampling capacitors that demodulate the output's triangle, an integrator whose one-unit diode leak gives it a DC state in a static phase, and a correcting pair that injects between CH2 and CH3 |
+| mudprobe_chopamp | circuit/chopamp.spice | the AP op-amp's stages with the pair unswitched, CH2 at the pair's drains and CH3 in the mirror (lvt NMOS switches of W = 2 um in CH2, which carries the pair's current, and W = 0.42 um in CH3), and a ripple-reduction loop of about 0.2 uA: two sampling capacitors that demodulate the output's triangle and return their top plates to vref, an integrator whose one-unit diode leak gives it a DC state in a static phase, and a correcting pair that injects between CH2 and CH3 |
 | mudprobe_chopclk | circuit/chopclk.spice | non-overlapping two-phase generator from chop_clk, cross-coupled NOR gates with delay inverters, a driver for each of p1, p1_n, p2 and p2_n |
 
 circuit/mudprobe_lfp.spice is the variant's top, and bench/lfp_fixture.spice gives its benches the AP channel's surroundings with chop_clk fed through 1 kohm. CH2 takes p2_n and p1_n, so it stays on through the dead time, and CH3 takes p1 and p2, which never overlap.
 
+### Budget of mudprobe_lfp
+
+The specification sets no limit for this variant, so its limits are the project's own, and signoff/lfp.toml judges them. Each limit is judged at tt, ss_cold and ff_hot unless the results below name one corner. The target is what the design aims at, with margin under the limit.
+
+| Figure | Limit | Target | How it is met |
+|---|---|---|---|
+| Gain at 250 Hz while chopping, after power-up and release | 39.3 to 40.7 dB | 40 +- 0.3 dB | the divider's ratio, as in the AP channel |
+| Low -3 dB corner after trim | 0.1 to 1 Hz | 0.3 Hz within a factor of 1.5 | R_p near 0.5 Gohm against the electrode's 1 nF, and no chopper at `in` to shunt it |
+| High -3 dB corner, choppers held in either phase | 7.5 kHz min | as the AP channel | the AP op-amp's stages and Miller capacitor |
+| Noise over 1 Hz to 300 Hz, referred to the electrode, an estimate | 1.5 uVrms | 1.3 uVrms at every corner and crossing | the large unswitched pair, the mirror's flicker moved to f_chop, the clamp's corner below the band, and no bias device of the ripple loop on a hold |
+| Ripple at f_chop on the sampling capacitor | 4 mVpp with nominal devices and in each mismatch sample | 3.2 mVpp in each sample | the ripple loop, whose correcting pair cancels the mirror's offset current between CH2 and CH3 |
+| in - vref over the gain window after release | 1 mV | 0.3 mV | no switch on `in` beyond the settle switch, whose junctions sit in the vref well |
+| Steady in - vref while chopping | 1 mV | 0.3 mV | the same, since chopping adds no DC current at `in` |
+| Rejection of vdd and of vss at 297.6 Hz while chopping | 50 dB min | 60 dB | the AP channel's supply paths, and the ripple loop's sampling reference on vref |
+| Power at tt with the phase generator | 60 uW | 42 uW | the AP channel's 37 uW, the ripple loop's 0.2 uA and the phase generator |
+| Phase margin, choppers held in either phase | 60 deg | 80 deg | the AP op-amp's compensation, with the ripple loop's crossover far below the channel's |
+| Start-up of the shared bias | 100 us | 20 us | the AP channel's bias |
+| Slowest edge of the four phases | 10 ns | 2 ns | a driver for each phase line |
+| Dead time between the phases | 10 to 100 ns | 15 to 50 ns | two long inverters in each NOR gate's feedback |
+| Lowest voltage across the clamp's trim legs | 0.1 V min | 0.2 V | the AP clamp's legs |
+
+Every figure of the whole run below meets its target except the start-up, 24.6 us at ss_cold against 20 us, which is the shared bias's as in the AP channel, and the dead time at ff_hot, 12.5 ns.
+
 ### Results of mudprobe_lfp
 
-Figures from the last whole run of the variant, `signoff run signoff/lfp.toml`, which ended in SIGNOFF PASS. mudprobe_clamp_lfp, mudprobe_chopamp and mudprobe_chopclk are simulated from their schematics, and the shared bias and divider are extracted from their layouts. The limits are the project's own, from the plan's budget table, since the specification sets none for this variant. Each row is judged at tt, ss_cold and ff_hot unless its corner column names one, and the value is the worst of them.
+Figures from the last whole run of the variant, `signoff run signoff/lfp.toml` in `.ci/run` on a clean clone, which ended in SIGNOFF PASS. mudprobe_clamp_lfp, mudprobe_chopamp and mudprobe_chopclk are simulated from their schematics, and the shared bias and divider are extracted from their layouts. Each row is judged at tt, ss_cold and ff_hot unless its corner column names one, and the value is the worst of them.
 
 | Row | Figure | Limit | Worst | Corner of the worst | Netlist | Bench alone |
 |---|---|---|---|---|---|---|
 | lfp_function_typical | lfp_function.gain_db | 39.3 to 40.7 dB | 39.90 dB | tt, vdc -0.2 and +0.2 V alike | schematic | `signoff sim signoff/lfp.toml lfp_function --corner tt` |
 | lfp_function | lfp_function.gain_db | 39.3 to 40.7 dB | 39.75 dB | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_function` |
-| lfp_startup | lfp_startup.time_us | 100 us max | 24.8 us | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_startup` |
-| lfp_f_low | lfp_trim.f_low_hz | 0.1 to 1 Hz | 0.288 to 0.313 Hz (codes 4, 5 and 2) | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_trim` |
-| lfp_f_high | lfp_ac.f_high_hz | 7500 Hz min | 13122 Hz | ss_cold, phase 2 | schematic | `signoff sim signoff/lfp.toml lfp_ac` |
-| lfp_noise | lfp_noise.in_uvrms | 1.5 uVrms max, estimate | 1.42 uVrms | ss_cold, phase 2 | schematic | `signoff sim signoff/lfp.toml lfp_noise` |
-| lfp_ripple | lfp_ripple.out_mvpp | 4 mVpp max | 2.33 mVpp | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_ripple --samples 0` |
-| lfp_ripple_mismatch | lfp_ripple.out_mvpp | 4 mVpp max in each sample | 2.02 mVpp | tt, 30 samples | schematic | `signoff sim signoff/lfp.toml lfp_ripple --corner tt` |
-| lfp_input_error | lfp_function.input_error_mv | 1 mV max | 0.009 mV | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_function` |
+| lfp_startup | lfp_startup.time_us | 100 us max | 24.6 us | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_startup` |
+| lfp_f_low | lfp_trim.f_low_hz | 0.1 to 1 Hz | 0.288 to 0.314 Hz (codes 4, 5 and 2) | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_trim` |
+| lfp_f_high | lfp_ac.f_high_hz | 7500 Hz min | 13131 Hz | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_ac` |
+| lfp_noise | lfp_noise.in_uvrms | 1.5 uVrms max, estimate | 1.21 uVrms | ff_hot, phase 2 | schematic | `signoff sim signoff/lfp.toml lfp_noise` |
+| lfp_ripple | lfp_ripple.out_mvpp | 4 mVpp max | 0.49 mVpp | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_ripple --samples 0` |
+| lfp_ripple_mismatch | lfp_ripple.out_mvpp | 4 mVpp max in each sample | 1.78 mVpp | tt, 30 samples | schematic | `signoff sim signoff/lfp.toml lfp_ripple --corner tt` |
+| lfp_ripple_mismatch_extremes | lfp_ripple.out_mvpp | 4 mVpp max in each sample | 1.78 mVpp | ff_hot, 10 samples at ss_cold and 10 at ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_ripple --corner ss_cold,ff_hot` |
+| lfp_input_error | lfp_function.input_error_mv | 1 mV max | 0.0047 mV | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_function` |
+| lfp_input_error_steady | lfp_input.input_error_steady_mv | 1 mV max | 0.00005 mV | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_input` |
 | lfp_power | lfp_function.power_uw | 60 uW max | 37.7 uW | tt | schematic | `signoff sim signoff/lfp.toml lfp_function --corner tt` |
 | lfp_stability | lfp_stability.phase_margin_deg | 60 deg min | 95.1 deg | ss_cold, phase 2 | schematic | `signoff sim signoff/lfp.toml lfp_stability` |
-| lfp_clock_edge (own) | lfp_clock.edge_ns | 10 ns max | 1.32 ns | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_clock` |
-| lfp_clock_dead_time (own) | lfp_clock.dead_time_ns | 10 to 100 ns | 12.5 to 26.7 ns | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_clock` |
-| lfp_trim_legs (own) | lfp_trim.leg_vds_v | 0.1 V min | 0.389 V | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_trim` |
+| lfp_psrr_vdd | lfp_psrr.psrr_vdd_db | 50 dB min | 76.8 dB | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_psrr` |
+| lfp_psrr_vss | lfp_psrr.psrr_vss_db | 50 dB min | 74.7 dB | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_psrr` |
+| lfp_clock_edge | lfp_clock.edge_ns | 10 ns max | 1.32 ns | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_clock` |
+| lfp_clock_dead_time | lfp_clock.dead_time_ns | 10 to 100 ns | 12.5 to 26.7 ns | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_clock` |
+| lfp_trim_legs | lfp_trim.leg_vds_v | 0.1 V min | 0.389 V | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_trim` |
 
-Rows marked own are beyond the plan's budget table: the phase generator's edges and dead time against the 10 us half period, and the LFP clamp's legs as in the AP channel. The planted fault crossed_choppers (tests/cases/fault_crossed_choppers.patch, CH2's phases crossed against CH3's) turns the loop positive, and the same run's fault check passed, so lfp_stability fails with it.
+The planted fault crossed_choppers (tests/cases/fault_crossed_choppers.patch) crosses CH2's phases against CH3's. In the same run's fault check lfp_stability failed with it. A run of the stability bench with the patch applied, at tt, put out at 1.79 V and read a loop gain of -43.6 dB at 1 Hz in both phases, and found no crossover, so the phase margin had no value.
 
 More of what the same run printed:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Trim code picked, low corner at code 4 | 4, 0.313 Hz | 5, 0.263 Hz | 2, 0.391 Hz |
-| Current into in while chopping, in at vref +2 mV and -2 mV | 5.74 and -1.97 pA | 7.22 and -0.17 pA | 0.50 and -6.66 pA |
-| The same with the clock held (phase 2) | 3.99 and -3.77 pA | 3.83 and -3.61 pA | 3.69 and -3.51 pA |
-| Noise estimate, phase 1 and phase 2 | 1.22 and 1.38 uVrms | 1.23 and 1.42 uVrms | 1.23 and 1.27 uVrms |
-| Chopped devices folded, input pair, clamp (phase 1) | 0.51, 0.55, 0.72 uVrms | 0.55, 0.56, 0.62 uVrms | 0.48, 0.56, 0.87 uVrms |
-| Bias share of the noise, phase 1 and phase 2 | 0.62 and 0.89 uVrms | 0.70 and 1.01 uVrms | 0.44 and 0.55 uVrms |
+| Trim code picked, low corner in phase 1 and phase 2 | 4, 0.313 and 0.314 Hz | 5, 0.300 and 0.301 Hz | 2, 0.288 and 0.288 Hz |
+| Low corner at code 4 | 0.313 Hz | 0.263 Hz | 0.391 Hz |
+| Noise estimate, phase 1 and phase 2 | 1.10 and 1.20 uVrms | 1.07 and 1.18 uVrms | 1.18 and 1.21 uVrms |
+| Chopped devices folded, input pair, clamp (phase 1) | 0.51, 0.55, 0.72 uVrms | 0.55, 0.56, 0.62 uVrms | 0.47, 0.56, 0.87 uVrms |
+| Bias share of the noise, phase 1 and phase 2 | 0.34 and 0.57 uVrms | 0.36 and 0.62 uVrms | 0.28 and 0.40 uVrms |
 | Power while chopping | 37.7 uW | 26.9 uW | 55.7 uW |
-| Ripple, nominal devices | 0.37 mVpp | 1.82 mVpp | 2.33 mVpp |
-| Ripple loop settling after chopping starts, in the ripple bench | 325 us | 260 us | 740 us |
-| Integrator in phase 1 and phase 2 | 0.364 and 0.340 V | 0.422 and 0.399 V | 0.290 and 0.265 V |
+| Ripple, nominal devices | 0.32 mVpp | 0.24 mVpp | 0.49 mVpp |
+| Ripple loop settling after chopping starts, in the ripple bench | 300 us | 263 us | 393 us |
+| Integrator with the clock held in phase 1 and phase 2 | 0.364 and 0.340 V | 0.422 and 0.399 V | 0.290 and 0.265 V |
+| Integrator over the function bench's window while chopping | 0.354 V | 0.412 V | 0.279 V |
+| Rejection of vdd and of vss at 297.6 Hz while chopping | 78.8 and 77.6 dB | 76.8 and 74.7 dB | 80.1 and 80.2 dB |
 
-The chopping currents differ from the static ones by the same amount above and below vref, so they imply no shunt across R_p. The shunt that the trim bench prints is negative and beyond 80 Gohm at every corner, so no shunt enters the corner. We take their common part, 2 to 3 pA, to be numerical rather than a current that the circuit draws. A run of the same deck at tt outside the repository, with a probe at the pair's gates, put that part in the gates, which have no DC path, and with a 0.05 us step in place of 0.2 us it fell to about 0.3 pA. The noise row is an estimate. The chopped devices (the mirror, the choppers' switches and the ripple loop) are taken from static-phase runs around the odd harmonics of f_chop and folded, and every other device is taken unfolded from the static-phase summary over 1 Hz to 300 Hz. The bias's share is taken unfolded too, though part of it enters through the ripple loop between the choppers.
+The noise row is an estimate. The chopped devices (the mirror, the choppers' switches and the ripple loop) are taken from static-phase runs around the odd harmonics of f_chop and folded, and every other device is taken unfolded from the static-phase summary over 1 Hz to 300 Hz. The bias's share is taken unfolded too, though part of it enters through the ripple loop between the choppers.
 
-The function bench powers up from 0 V, holds settle_n low and the clock still for 350 ms, releases both, and fits one cycle of a 1 mVpp, 100 Hz tone from 351 ms. Each of its runs took 232 to 328 s in the whole run, with every core busy, and 185 s at tt and vdc = +0.2 V with three other simulations beside it (`signoff sim signoff/lfp.toml lfp_function --corner tt --at vdc=0.2`). The ripple bench starts from the operating point in phase 1 and chops for 1.6 ms. A copy of the bench cut to 1.1 ms read 4.70 mVpp at ff_hot against 2.33 mVpp (`signoff sim` of lfp_ripple at ff_hot with no samples), because the ripple loop there had not settled.
+The steady input error is the static current into `in` times R_p. The chopped nodes reach `in` only through the pair's gate capacitance, so in periodic steady state chopping adds no DC current there. The input bench holds the clock in each phase and reads in - vref with `in` free, and the current into `in` with `in` held on vref. Both are at the level of the solver's tolerances, under 50 nV and under 0.1 fA at every corner. The trim search judges the chosen code in both held phases for the same reason, and runs no chopping transient.
 
-signoff/pending keeps three rows for the variant: its cells are not drawn, its benches have not run at the crossing corners, and the steady input error while chopping is not measured yet, because the lfp_input_error window ends 11 ms after release, far inside the clamp's 0.5 s time constant.
+The supply-rejection bench chops from phase 1's operating point and moves one source at a time by one cycle of a tone, first the electrode at 595 Hz to read the gain while the ripple loop settles, then vdd and then vss by 10 mV at 297.6 Hz. Its gain reads 0.17 to 0.39 dB under the ac bench's, since the loop is still settling in that window, and that lowers the rejection by as much. Held-phase ac figures of supply rejection see the ripple loop in a state that chopping never holds, with one sampling capacitor tied to one hold, so they do not stand for the chopped channel, and the variant has no held-phase rejection row.
+
+The function bench powers up from 0 V, holds settle_n low and the clock still for 350 ms, releases both, and fits one cycle of a 1 mVpp tone at 250 Hz from 351 ms. The ripple bench starts from the operating point in phase 1, chops for 1.2 ms and reads the last 10 periods. It prints when the loop settles, and voids a sample whose loop has not settled 20 periods before the end.
+
+### Records of mudprobe_lfp outside CI
+
+`make lfp-crossings` runs the variant's short benches (stability, ac, noise, clock, start-up, trim, input and supply rejection) and the ripple bench with nominal devices with `signoff sim sweeps/lfp_crossings.toml BENCH` at 41 corners. These are tt, ss_cold and ff_hot and every process (tt, ss, ff, sf and fs) at 0 C and 70 C on 1.62 V and 1.98 V with the resistors and capacitors low and high against the transistors, which sweeps/lfp_crossings.py writes. It also runs lfp_function at fs, 70 C and 1.62 V with the passives low and high, where the static gain is lowest. It records what signoff printed in runs/lfp_crossings.md. Every row held at every corner. The thinnest were the clock's dead time, 11.34 ns at ff, 0 C and 1.98 V with the passives low against 10 ns, and the noise estimate, 1.26 uVrms at fs, 70 C and 1.62 V with the passives high, under the 1.3 uVrms target. The supply rejection was 74.4 dB at worst, at fs, 0 C and 1.62 V with the passives high. The ripple with nominal devices was 1.48 mVpp at worst, at sf, 70 C and 1.62 V with the passives high, and the ripple loop settled within 664 us at every corner, inside the bench's 800 us. lfp_function gave 39.64 dB at fs, 70 C and 1.62 V with the passives low and high.
+
+`make lfp-mismatch` runs 30 fixed-seed mismatch samples of the ripple bench and of the trim search at ss_cold and at ff_hot (sweeps/lfp_mismatch.toml) and records the output in runs/lfp_mismatch.md. The ripple is 0.38 to 2.13 mVpp at ss_cold and 0.47 to 1.99 mVpp at ff_hot, under the 3.2 mVpp target in every sample, and the loop settles within 381 us and 531 us. The trimmed low corner lies between 0.282 and 0.320 Hz at ss_cold and between 0.276 and 0.323 Hz at ff_hot.
+
+signoff/pending keeps one row for the variant, mudprobe_lfp_layout, because its cells are not drawn yet.
 
 ## Tools
 
@@ -262,6 +300,8 @@ signoff/pending keeps three rows for the variant: its cells are not drawn, its b
 | `make array` | runs the model's 16-channel example and writes runs/array.md (outside CI) |
 | `make tiling` | checks two macros in a column, a flipped column and a row with the kit's KLayout deck and writes runs/tiling.md (outside CI) |
 | `make op-check` | builds two copies of the project with deliberate bias faults under build/op_check/, runs the ac bench at tt in each and writes runs/op_check.md (outside CI) |
+| `make lfp-crossings` | runs the LFP variant's short benches at its crossing corners and writes runs/lfp_crossings.md (outside CI) |
+| `make lfp-mismatch` | runs 30 mismatch samples of the LFP variant's ripple and trim search at ss_cold and ff_hot and writes runs/lfp_mismatch.md (outside CI) |
 | `.ci/run` | installs what CI uses and runs `make check` |
 
-The benches are plain ngspice decks in bench/, one for each row of the limits, sharing bench/fixture.spice. They read the bias current from a copy of the bias's pb diode unit (bench/monitor.spice), because extraction renumbers the bias's own resistors. The trim search is a Python command (`python3 -m mudprobe.trim`) that simulates every code and picks the one whose low corner lies nearest 3.2 Hz on a log scale. The LFP variant's benches are the decks named lfp_*.spice, sharing bench/lfp_fixture.spice, and its trim search is the same command given the variant (`python3 -m mudprobe.trim lfp`), which picks the code nearest 0.3 Hz with the clock held in phase 1 and then runs the chopping transient with `in` forced 2 mV from vref. Its noise bench's post script (`python3 -m mudprobe.lfp_noise`) folds the chopped devices' noise. doc/design_review.rst keeps the review of the plan, and doc/failures.rst the design failures met so far.
+The benches are plain ngspice decks in bench/, one for each row of the limits, sharing bench/fixture.spice. They read the bias current from a copy of the bias's pb diode unit (bench/monitor.spice), because extraction renumbers the bias's own resistors. The trim search is a Python command (`python3 -m mudprobe.trim`) that simulates every code and picks the one whose low corner lies nearest 3.2 Hz on a log scale. The LFP variant's benches are the decks named lfp_*.spice, sharing bench/lfp_fixture.spice, and its trim search is the same command given the variant (`python3 -m mudprobe.trim lfp`), which picks the code nearest 0.3 Hz with the clock held in phase 1 and judges that code's corner in both held phases. Its noise bench's post script (`python3 -m mudprobe.lfp_noise`) folds the chopped devices' noise. doc/design_review.rst keeps the review of the plan, and doc/failures.rst the design failures met so far.

@@ -310,7 +310,7 @@ The plan of the chopper-stabilised variant was reviewed before its first circuit
      - Chopping transients are slow, about 25 s of one core a millisecond, so ten tone cycles or thirty power-ups would not fit in CI.
      - minor
      - The function bench fits one cycle of a 250 Hz tone and chops for 5 ms, the ripple samples start from an operating point and chop for 1.2 ms, and the steady input error comes from held phases.
-     - The whole run of signoff/lfp.toml runs in CI, and `.ci/run` on a clean clone with an empty HOME took 143 core-minutes of CPU (user and sys) and 41 minutes of wall time, with `make lfp-crossings` running on the same eight cores beside it.
+     - The whole run of signoff/lfp.toml runs in CI, and `.ci/run` on a clean clone with an empty HOME ended with every configuration in SIGNOFF PASS in 24.8 minutes of wall time and 132.5 core-minutes of CPU (user and sys), with `make lfp-crossings` still running on the same eight cores for its first ten minutes.
      - delivered
    * - L16
      - f_chop is only about twice the high corner at ff_hot, so the ripple sits inside the channel's loop there, while a ripple row at tt alone would not see it.

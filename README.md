@@ -241,7 +241,7 @@ Figures from the last whole run of the variant, `signoff run signoff/lfp.toml` i
 | lfp_clock_dead_time | lfp_clock.dead_time_ns | 10 to 100 ns | 12.5 to 26.7 ns | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_clock` |
 | lfp_trim_legs | lfp_trim.leg_vds_v | 0.1 V min | 0.389 V | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_trim` |
 
-The planted fault crossed_choppers (tests/cases/fault_crossed_choppers.patch) crosses CH2's phases against CH3's. In the same run's fault check lfp_stability failed with it. A run of the stability bench with the patch applied, at tt, put out at 1.79 V and read a loop gain of -43.6 dB at 1 Hz in both phases, and found no crossover, so the phase margin had no value.
+The planted fault crossed_choppers (tests/cases/fault_crossed_choppers.patch) crosses CH2's phases against CH3's. In the same run's fault check lfp_stability failed with it. There the stability bench read a loop gain of -43.5 to -43.7 dB at 1 Hz in both phases at tt, ss_cold and ff_hot and found no crossover, so the phase margin had no value.
 
 More of what the same run printed:
 

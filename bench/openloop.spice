@@ -76,8 +76,9 @@ meas ac unity when gain=0 fall=1
 meas ac unity_phase find phase when gain=0 fall=1
 
 * LOWEST STABLE CLOSED-LOOP GAIN
-* A resistive feedback of gain G crosses over where |A| = G, so the op-amp keeps 60 degrees
-* for every G at or above |A| where its own phase reaches -120 degrees.
+* A feedback network of gain G that loads nothing crosses over where |A| = G, so the op-amp
+* keeps 60 degrees for every G at or above |A| where its own phase reaches -120 degrees. A
+* resistive divider adds a pole with the pair's gate capacitance and needs more gain.
 meas ac gain_at_120 find gain when phase=-120 fall=1
 let a0_db = a0
 let gbw_mhz = 0.1*10^(gain_100k/20) + 0*a0

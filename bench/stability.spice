@@ -2,7 +2,8 @@
 
 * The channel top has no port between the op-amp output and the divider, so this deck
 * builds the channel from its four blocks inside the shared surroundings and opens the
-* loop there with a series voltage source.
+* loop there, at the op-amp's output, with a series voltage source and a shunt current
+* source.
 
 * SUPPLY, REFERENCE AND SETTLE LEVEL
 vground vss 0 0
@@ -22,9 +23,12 @@ xdivider out fb vref vss mudprobe_divider
 xmonitor vdd vss pb mudprobe_bias_monitor
 
 * LOOP BREAK
-* The op-amp's output impedance near the crossover is a few kohm against the divider's
-* 500 kohm, so a series voltage source alone reads the loop gain.
+* The op-amp's output impedance near the crossover is about 90 kohm at tt, a fifth of the
+* divider's 500 kohm, because the Miller capacitor ties amp to the driver legs' large gate.
+* A series voltage source alone then reads the margin about 10 degrees high, so the deck
+* also injects a current at the same node and combines the two runs.
 vinject out amp dc 0 ac 1
+iinject vss amp dc 0 ac 0
 
 * SURROUNDINGS
 .include bench/surroundings.spice
@@ -32,7 +36,7 @@ vinject out amp dc 0 ac 1
 * OPERATING POINT
 .nodeset v(pb)={vdd-1.08} v(nb)=0.57 v(in)={vdd/2} v(out)={vdd/2}
 
-.save v(in) v(vref) v(out) v(amp) v(xopamp.tail) @e.xmonitor.ecopy[i]
+.save v(in) v(vref) v(out) v(amp) i(vinject) v(xopamp.tail) @e.xmonitor.ecopy[i]
 
 .control
 
@@ -54,9 +58,24 @@ if in_error gt 1e-3
   set check_hz = 1e30
 end
 
-* LOOP GAIN
+* VOLTAGE INJECTION
+alter vinject acmag=1
+alter iinject acmag=0
 ac dec 40 1 100meg
-let loop = -v(amp)/v(out)
+let voltage_ratio = -v(amp)/v(out)
+set voltage_plot = $curplot
+
+* CURRENT INJECTION
+* current_ratio is what flows back into the op-amp's output over what flows on into out.
+alter vinject acmag=0
+alter iinject acmag=1
+ac dec 40 1 100meg
+let current_ratio = 1/(-i(vinject)) - 1
+
+* LOOP GAIN
+* Middlebrook's general formula, which needs no assumption on the impedances at the break.
+let voltage_loop = {$voltage_plot}.voltage_ratio
+let loop = (voltage_loop*current_ratio - 1)/(voltage_loop + current_ratio + 2)
 let loop_db = db(loop)
 let loop_phase = 180*cph(loop)/pi
 meas ac loop_low find loop_db at=$check_hz

@@ -266,6 +266,12 @@ A review of the drawn channel measured its layout and abstract, ran the crossing
      - Every row names the run that now covers it, with all four cells drawn and extracted.
      - Read against the whole run and the records in runs/.
      - delivered
+   * - 35
+     - Voltage injection alone read the loop margins about 10 degrees high, since the op-amp's output impedance is a fifth of the load's.
+     - minor
+     - Both stability benches add a current injection, combined by Middlebrook's general formula.
+     - Rows stability and lfp_stability.
+     - delivered
 
 Review of the LFP variant's plan
 --------------------------------
@@ -322,13 +328,13 @@ The plan of the chopper-stabilised variant was reviewed before its first circuit
      - A standard-Vt switch at 0.8 V measures about 1.8 Mohm at ss_cold.
      - minor
      - CH2, CH3 and the ripple loop's switches at the mirror's nodes are nfet_01v8_lvt, and the loop's switches near mid-rail are lvt transmission gates.
-     - The row lfp_stability holds the phase margin in both static phases at every corner (95.1 degrees at worst, ss_cold, phase 2).
+     - The row lfp_stability holds the phase margin in both static phases at every corner (85.5 degrees at worst, ff_hot, phase 1).
      - delivered
 
 Review of the landed LFP variant
 --------------------------------
 
-A review of the landed first cut of the variant ran its benches at tt, ss_cold, ff_hot and six crossings, its ripple under mismatch at all three corners and its trim transient at finer steps, and read its documents against a clean-clone CI run. Its fifth round numbers the cases 28 to 35, and this section keeps those numbers with the prefix L, since the rows above already use 28 to 34. The figures come from the whole run that the README's results give, and from runs/lfp_crossings.md and runs/lfp_mismatch.md.
+A review of the landed first cut of the variant ran its benches at tt, ss_cold, ff_hot and six crossings, its ripple under mismatch at all three corners and its trim transient at finer steps, and read its documents against a clean-clone CI run. Its fifth round numbers the cases 28 to 35, and this section keeps those numbers with the prefix L, since the rows above already use 28 to 35. The figures come from the whole run that the README's results give, and from runs/lfp_crossings.md and runs/lfp_mismatch.md.
 
 .. list-table::
    :header-rows: 1
@@ -409,6 +415,6 @@ The second stage keeps its fourteen driver legs of two W = 16 um, L = 20 um unit
 
 - The driver legs carry the mirror legs' current density, so first rests at the diode's voltage and the systematic offset vanishes. A shorter driver lands in another model bin and shifts that balance.
 - The driver's output resistance stays far above the 500 kohm divider, where the open-loop gain has the least margin (81.3 dB at fs, 70 C, 1.62 V with the passives low in runs/crossings.md, extracted).
-- The channel closes the loop at a gain of 100, where the stability bench gives 95.1 degrees at worst over the three corners (whole run) and 94.1 degrees over the crossings (runs/crossings.md), both extracted.
+- The channel closes the loop at a gain of 100, where the stability bench gives 84.5 degrees at worst over the three corners (whole run) and 84.4 degrees over the crossings (runs/crossings.md), both extracted.
 
-The cost is the driver's share of the 36 NMOS units in the op-amp's 44,285 um2. The openloop bench prints min_gain_60deg_db, the closed-loop gain at which the op-amp's own phase reaches -120 degrees, which is the lowest gain with 60 degrees of margin under resistive feedback. On the extracted op-amp it is 22.1 dB at tt, 20.4 dB at ss_cold and 23.9 dB at ff_hot, in the openloop logs of `signoff run signoff/opamp.toml` (build/signoff/opamp/spec/openloop/CORNER/run.log). The op-amp must therefore run at a closed-loop gain of 23.9 dB (16) or more, and never as a follower, whose phase margin is -11.6 degrees at ff_hot in the same log.
+The cost is the driver's share of the 36 NMOS units in the op-amp's 44,285 um2. The openloop bench prints min_gain_60deg_db, the closed-loop gain at which the op-amp's own phase reaches -120 degrees, which is the lowest gain with 60 degrees of margin when the feedback network loads nothing. On the extracted op-amp it is 22.1 dB at tt, 20.4 dB at ss_cold and 23.9 dB at ff_hot, in the openloop logs of `signoff run signoff/opamp.toml` (build/signoff/opamp/spec/openloop/CORNER/run.log). The op-amp must therefore run at a closed-loop gain of 23.9 dB (16) or more, and at more behind a resistive divider, whose source resistance at the input pair's gates lowers the margin. It must never run as a follower, whose phase margin is -11.6 degrees at ff_hot in the same log.

@@ -205,7 +205,7 @@ The crossings at fs, 70 C and 1.62 V were added to the list after the first whol
 - Twenty driver legs in place of fourteen raised the second stage's gain by its current, but the worst crossing stayed at 79.4 dB, for 6 uA more.
 - NMOS units of W = 16 um in place of W = 8 um, at the same L = 20 um, lowered the diode's voltage at the same current. Every crossing then gave 82.35 dB or more. W = 12 um gave only 80.7 dB.
 
-The op-amp keeps the W = 16 um units. On the schematic at tt, ss_cold and ff_hot, the noise rose from 3.43, 3.55 and 3.35 uVrms to 3.54, 3.65 and 3.48 uVrms, with the noise sweep that then ended at 7.2 kHz, and the phase margin stayed at 96 degrees. The op-amp grew from 23918 to 31965 um2 (`signoff run signoff/opamp.toml` before and after).
+The op-amp keeps the W = 16 um units. On the schematic at tt, ss_cold and ff_hot, the noise rose from 3.43, 3.55 and 3.35 uVrms to 3.54, 3.65 and 3.48 uVrms, with the noise sweep that then ended at 7.2 kHz, and the phase margin stayed at 96 degrees by the stability bench of that time, which read the loop from a voltage injection alone. The op-amp grew from 23918 to 31965 um2 (`signoff run signoff/opamp.toml` before and after).
 
 MIM plate off its track after the mirror grew
 ---------------------------------------------
@@ -298,7 +298,7 @@ In a static phase one sampling capacitor ties out to the loop's common node thro
 Phase margin read from an unwrapped phase
 -----------------------------------------
 
-The first LFP stability bench took the crossover phase unwrapped and read 276 degrees where the margin was 96. The phase is now wrapped into -180 to 180 degrees, and a phase whose loop is positive feedback at 1 Hz is voided, since a wrapped phase would read it as a margin of about 254 degrees.
+The first LFP stability bench took the crossover phase unwrapped and read 276 degrees where its voltage injection alone gave a margin of 96. The phase is now wrapped into -180 to 180 degrees, and a phase whose loop is positive feedback at 1 Hz is voided, since a wrapped phase would read it as a margin of about 254 degrees.
 
 Input current measured before the ripple loop settled
 -----------------------------------------------------

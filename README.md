@@ -50,7 +50,7 @@ settle_n must stay low until vref is within 1 mV of its final value, and for at 
 
 circuit/mudprobe.spice is the channel top, which only connects the four cells. The currents above are design values, which the sizes set, and no bench prints them block by block. The whole run prints the op-amp's own supply current in the openloop bench's log (18.5 uA at tt) and the channel's in the noise bench (20.7 uA at tt), and the power of 37.3 uW at tt in the tran bench (table below). Every MOS has junction areas. All four cells are drawn, so their wiring comes from extraction and no schematic carries estimated wire loads.
 
-The op-amp keeps 60 degrees of phase margin at closed-loop gains of 23.9 dB (16) and more, by the openloop logs of its extracted cell run (`signoff run signoff/opamp.toml`, ff_hot). It runs at 40 dB in the channel and must not be used as a follower.
+With a feedback network that loads nothing, the op-amp keeps 60 degrees of phase margin at closed-loop gains of 23.9 dB (16) and more, where its own open-loop phase reaches -120 degrees, by the openloop logs of its extracted cell run (`signoff run signoff/opamp.toml`, ff_hot). A resistive divider's source resistance at the input pair's gates lowers the margin, so such a divider needs more gain. The op-amp runs at 40 dB in the channel and must not be used as a follower.
 
 ## Layout
 
@@ -100,7 +100,7 @@ Figures from the last whole run, `signoff run signoff/mudprobe.toml`, with all f
 | offset_sigma | offset.vos_mv | 1.5 mV max | 0.180 mV | tt, 30 samples | extracted | `signoff sim signoff/mudprobe.toml offset --corner tt` |
 | power | tran.power_uw | 60 uW max | 37.3 uW | tt | extracted | `signoff sim signoff/mudprobe.toml tran --corner tt` |
 | supply_ripple | ripple.out_mvpp | 4 mVpp max (stretch) | 2.71 mVpp | tt | extracted | `signoff sim signoff/mudprobe.toml ripple --corner tt` |
-| stability | stability.phase_margin_deg | 60 deg min | 95.1 deg | ss_cold | extracted | `signoff sim signoff/mudprobe.toml stability` |
+| stability | stability.phase_margin_deg | 60 deg min | 84.5 deg | ff_hot | extracted | `signoff sim signoff/mudprobe.toml stability` |
 | startup | startup.time_us | 100 us max | 24.4 us | ss_cold | extracted | `signoff sim signoff/mudprobe.toml startup` |
 | clamp_recovery | settle.recovery_ms | printed only | 1522 ms (after power-up) | ss_cold | extracted | `signoff sim signoff/mudprobe.toml settle` |
 | model_gain | model.gain_error_db | 0.3 dB max | 0.0008 dB | ss_cold | Verilog-A model against the extracted channel | `signoff sim signoff/mudprobe.toml model` |
@@ -234,14 +234,14 @@ Figures from the last whole run of the variant, `signoff run signoff/lfp.toml` i
 | lfp_input_error | lfp_function.input_error_mv | 1 mV max | 0.0047 mV | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_function` |
 | lfp_input_error_steady | lfp_input.input_error_steady_mv | 1 mV max | 0.00005 mV | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_input` |
 | lfp_power | lfp_function.power_uw | 60 uW max | 37.7 uW | tt | schematic | `signoff sim signoff/lfp.toml lfp_function --corner tt` |
-| lfp_stability | lfp_stability.phase_margin_deg | 60 deg min | 95.1 deg | ss_cold, phase 2 | schematic | `signoff sim signoff/lfp.toml lfp_stability` |
+| lfp_stability | lfp_stability.phase_margin_deg | 60 deg min | 85.5 deg | ff_hot, phase 1 | schematic | `signoff sim signoff/lfp.toml lfp_stability` |
 | lfp_psrr_vdd | lfp_psrr.psrr_vdd_db | 50 dB min | 76.8 dB | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_psrr` |
 | lfp_psrr_vss | lfp_psrr.psrr_vss_db | 50 dB min | 74.7 dB | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_psrr` |
 | lfp_clock_edge | lfp_clock.edge_ns | 10 ns max | 1.32 ns | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_clock` |
 | lfp_clock_dead_time | lfp_clock.dead_time_ns | 10 to 100 ns | 12.5 to 26.7 ns | ff_hot | schematic | `signoff sim signoff/lfp.toml lfp_clock` |
 | lfp_trim_legs | lfp_trim.leg_vds_v | 0.1 V min | 0.389 V | ss_cold | schematic | `signoff sim signoff/lfp.toml lfp_trim` |
 
-The planted fault crossed_choppers (tests/cases/fault_crossed_choppers.patch) crosses CH2's phases against CH3's. In the same run's fault check lfp_stability failed with it. There the stability bench read a loop gain of -43.5 to -43.7 dB at 1 Hz in both phases at tt, ss_cold and ff_hot and found no crossover, so the phase margin had no value.
+The planted fault crossed_choppers (tests/cases/fault_crossed_choppers.patch) crosses CH2's phases against CH3's. In the same run's fault check lfp_stability failed with it. There the stability bench read a loop gain of -157 to -113 dB at 1 Hz in both phases at tt, ss_cold and ff_hot, with a phase 162 to 180 degrees from a whole turn. It voided the margin as positive feedback and found no crossover, so the phase margin had no value.
 
 More of what the same run printed:
 
@@ -269,7 +269,7 @@ The function bench powers up from 0 V, holds settle_n low and the clock still fo
 
 ### Records of mudprobe_lfp outside CI
 
-`make lfp-crossings` runs the variant's short benches (stability, ac, noise, clock, start-up, trim, input and supply rejection) and the ripple bench with nominal devices with `signoff sim sweeps/lfp_crossings.toml BENCH` at 41 corners. These are tt, ss_cold and ff_hot and every process (tt, ss, ff, sf and fs) at 0 C and 70 C on 1.62 V and 1.98 V with the resistors and capacitors low and high against the transistors, which sweeps/lfp_crossings.py writes. It also runs lfp_function at fs, 70 C and 1.62 V with the passives low and high, where the static gain is lowest. It records what signoff printed in runs/lfp_crossings.md. Every row held at every corner. The thinnest were the clock's dead time, 11.34 ns at ff, 0 C and 1.98 V with the passives low against 10 ns, and the noise estimate, 1.26 uVrms at fs, 70 C and 1.62 V with the passives high, under the 1.3 uVrms target. The supply rejection was 74.4 dB at worst, at fs, 0 C and 1.62 V with the passives high. The ripple with nominal devices was 1.48 mVpp at worst, at sf, 70 C and 1.62 V with the passives high, and the ripple loop settled within 664 us at every corner, inside the bench's 800 us. lfp_function gave 39.64 dB at fs, 70 C and 1.62 V with the passives low and high.
+`make lfp-crossings` runs the variant's short benches (stability, ac, noise, clock, start-up, trim, input and supply rejection) and the ripple bench with nominal devices with `signoff sim sweeps/lfp_crossings.toml BENCH` at 41 corners. These are tt, ss_cold and ff_hot and every process (tt, ss, ff, sf and fs) at 0 C and 70 C on 1.62 V and 1.98 V with the resistors and capacitors low and high against the transistors, which sweeps/lfp_crossings.py writes. It also runs lfp_function at fs, 70 C and 1.62 V with the passives low and high, where the static gain is lowest. It records what signoff printed in runs/lfp_crossings.md. Every row held at every corner. The thinnest were the clock's dead time, 11.34 ns at ff, 0 C and 1.98 V with the passives low against 10 ns, and the noise estimate, 1.26 uVrms at fs, 70 C and 1.62 V with the passives high, under the 1.3 uVrms target. The supply rejection was 74.4 dB at worst, at fs, 0 C and 1.62 V with the passives high, and the phase margin 84.3 degrees, at sf, 70 C and 1.98 V with the passives low. The ripple with nominal devices was 1.48 mVpp at worst, at sf, 70 C and 1.62 V with the passives high, and the ripple loop settled within 664 us at every corner, inside the bench's 800 us. lfp_function gave 39.64 dB at fs, 70 C and 1.62 V with the passives low and high.
 
 `make lfp-mismatch` runs 30 fixed-seed mismatch samples of the ripple bench and of the trim search at ss_cold and at ff_hot (sweeps/lfp_mismatch.toml) and records the output in runs/lfp_mismatch.md. The ripple is 0.38 to 2.13 mVpp at ss_cold and 0.47 to 1.99 mVpp at ff_hot, under the 3.2 mVpp target in every sample, and the loop settles within 381 us and 531 us. The trimmed low corner lies between 0.282 and 0.320 Hz at ss_cold and between 0.276 and 0.323 Hz at ff_hot.
 

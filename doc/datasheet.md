@@ -84,7 +84,7 @@ Whole run, at the three corners of the specification, tt (1.8 V, 27 C), ss_cold 
 | Input offset sigma, 30 mismatch samples | 1.5 max | 0.180 | | | mV |
 | Power | 60 max | 37.3 | | | uW |
 | Output ripple from a 20 mVpp 1 MHz supply square (stretch) | 4 max | 2.71 | | | mVpp |
-| Phase margin of the channel's loop | 60 min | 95.3 | 95.1 | 95.5 | deg |
+| Phase margin of the channel's loop | 60 min | 85.6 | 86.4 | 84.5 | deg |
 | Bias start-up to 90% of its current, both starts | 100 max | 18.0 | 24.4 | 14.5 | us |
 | Model against transistors, gain at 1 kHz | 0.3 max | 0.0008 | 0.0008 | 0.0002 | dB |
 | Tail headroom (project row) | 0.15 min | 0.436 | 0.230 | 0.664 | V |
@@ -267,7 +267,7 @@ With settle_n pulsed low for 1 ms from the moment of a 200 mV electrode step, th
 
 The switch's on-resistance sets the pace, 3.0 kohm at tt, 5.3 kohm at ss_cold and 2.3 kohm at ff_hot with the electrode's 1 nF (r_settle of the model bench). The recovery time counts the release too, since the output must stay in the band after it. The pulse of 1 ms therefore leaves a margin of five or more.
 
-The channel's loop has 95.1 degrees of phase margin at worst (stability bench, whole run) and 94.1 degrees over the crossings. The op-amp alone needs a closed-loop gain of 23.9 dB (16) or more for 60 degrees of margin under resistive feedback. The openloop bench of the op-amp's cell run writes min_gain_60deg_db of 22.1 dB at tt, 20.4 dB at ss_cold and 23.9 dB at ff_hot to its logs (build/signoff/opamp/spec/openloop/CORNER/run.log). It must not be used as a follower, whose phase margin is -11.6 degrees at ff_hot in the same log.
+The channel's loop has 84.5 degrees of phase margin at worst, at ff_hot (stability bench, whole run), and 84.4 degrees at worst over the crossings, at ss, 70 C and 1.98 V with the passives low (runs/crossings.md), both on the extracted cells. The op-amp alone needs a closed-loop gain of 23.9 dB (16) or more for 60 degrees of margin with a feedback network that loads nothing, where its own open-loop phase reaches -120 degrees. A resistive divider's source resistance at the input pair's gates lowers the margin, so such a divider needs more gain. The openloop bench of the op-amp's cell run writes min_gain_60deg_db of 22.1 dB at tt, 20.4 dB at ss_cold and 23.9 dB at ff_hot to its logs (build/signoff/opamp/spec/openloop/CORNER/run.log). The op-amp must not be used as a follower, whose phase margin is -11.6 degrees at ff_hot in the same log.
 
 ## Distortion and noise efficiency
 

@@ -6,48 +6,48 @@ Written by make lfp-crossings, which copies what each command below printed.
 
 ```
 $ signoff sim sweeps/lfp_crossings.toml lfp_stability
-lfp_stability tt: loop_low=56.606..56.724, phase_low=-2.1396..-2.0634, negative_feedback=56.606..56.724, crossover=18878..18889, crossover_phase=275.57..275.69, phase_margin_deg=95.569..95.691
-lfp_stability ss_cold: loop_low=56.102..56.155, phase_low=-2.6105..-2.5494, negative_feedback=56.102..56.155, crossover=14186..14196, crossover_phase=275.13..275.28, phase_margin_deg=95.129..95.278
-lfp_stability ff_hot: loop_low=45.502..46.31, phase_low=-0.55488..-0.50764, negative_feedback=45.502..46.31, crossover=25556..25599, crossover_phase=-83.678..276.28, phase_margin_deg=96.282..96.322
-lfp_stability tt_cold_low_rc_low: loop_low=56.342..56.384, phase_low=-1.7337..-1.705, negative_feedback=56.342..56.384, crossover=23228..23236, crossover_phase=277.03..277.16, phase_margin_deg=97.029..97.16
-lfp_stability tt_cold_low_rc_high: loop_low=56.032..56.097, phase_low=-2.6139..-2.5446, negative_feedback=56.032..56.097, crossover=14065..14071, crossover_phase=275.16..275.32, phase_margin_deg=95.164..95.318
-lfp_stability tt_cold_high_rc_low: loop_low=57.222..57.259, phase_low=-1.8132..-1.7853, negative_feedback=57.222..57.259, crossover=24531..24541, crossover_phase=276.56..276.69, phase_margin_deg=96.562..96.69
-lfp_stability tt_cold_high_rc_high: loop_low=56.833..56.888, phase_low=-2.7127..-2.6463, negative_feedback=56.833..56.888, crossover=14860..14865, crossover_phase=274.8..274.95, phase_margin_deg=94.797..94.95
-lfp_stability tt_hot_low_rc_low: loop_low=50.951..52.013, phase_low=-1.0212..-0.89028, negative_feedback=50.951..52.013, crossover=24805..24813, crossover_phase=276.41..276.42, phase_margin_deg=96.406..96.419
-lfp_stability tt_hot_low_rc_high: loop_low=51.143..52.396, phase_low=-1.5869..-1.3168, negative_feedback=51.143..52.396, crossover=15264..15270, crossover_phase=274.75..274.79, phase_margin_deg=94.754..94.791
-lfp_stability tt_hot_high_rc_low: loop_low=51.936..53.003, phase_low=-1.0821..-0.94337, negative_feedback=51.936..53.003, crossover=25969..25971, crossover_phase=276.04..276.05, phase_margin_deg=96.036..96.051
-lfp_stability tt_hot_high_rc_high: loop_low=52.068..53.317, phase_low=-1.6814..-1.399, negative_feedback=52.068..53.317, crossover=15962..15966, crossover_phase=274.45..274.48, phase_margin_deg=94.445..94.484
-lfp_stability ss_cold_low_rc_low: loop_low=56.319..56.351, phase_low=-1.7129..-1.6876, negative_feedback=56.319..56.351, crossover=23431..23436, crossover_phase=277.01..277.14, phase_margin_deg=97.011..97.143
-lfp_stability ss_cold_high_rc_low: loop_low=57.299..57.325, phase_low=-1.8034..-1.7787, negative_feedback=57.299..57.325, crossover=24835..24842, crossover_phase=276.56..276.69, phase_margin_deg=96.562..96.692
-lfp_stability ss_cold_high_rc_high: loop_low=56.932..56.975, phase_low=-2.7107..-2.6523, negative_feedback=56.932..56.975, crossover=15025..15034, crossover_phase=274.77..274.92, phase_margin_deg=94.771..94.92
-lfp_stability ss_hot_low_rc_low: loop_low=55.435..55.809, phase_low=-1.5094..-1.3903, negative_feedback=55.435..55.809, crossover=25115..25141, crossover_phase=276.27..276.32, phase_margin_deg=96.266..96.319
-lfp_stability ss_hot_low_rc_high: loop_low=55.481..55.903, phase_low=-2.2999..-2.0265, negative_feedback=55.481..55.903, crossover=15449..15464, crossover_phase=274.65..274.73, phase_margin_deg=94.651..94.732
-lfp_stability ss_hot_high_rc_low: loop_low=56.576..56.958, phase_low=-1.6274..-1.4995, negative_feedback=56.576..56.958, crossover=26344..26368, crossover_phase=275.92..275.97, phase_margin_deg=95.92..95.972
-lfp_stability ss_hot_high_rc_high: loop_low=56.486..56.901, phase_low=-2.4568..-2.1749, negative_feedback=56.486..56.901, crossover=16178..16194, crossover_phase=274.35..274.43, phase_margin_deg=94.354..94.434
-lfp_stability ff_cold_low_rc_low: loop_low=55.882..55.98, phase_low=-1.6787..-1.6402, negative_feedback=55.882..55.98, crossover=22960..22969, crossover_phase=277.03..277.16, phase_margin_deg=97.035..97.159
-lfp_stability ff_cold_low_rc_high: loop_low=55.58..55.701, phase_low=-2.5247..-2.4385, negative_feedback=55.58..55.701, crossover=13925..13928, crossover_phase=275.19..275.34, phase_margin_deg=95.194..95.343
-lfp_stability ff_cold_high_rc_low: loop_low=56.774..56.869, phase_low=-1.7606..-1.7219, negative_feedback=56.774..56.869, crossover=24208..24219, crossover_phase=276.57..276.69, phase_margin_deg=96.565..96.686
-lfp_stability ff_cold_high_rc_high: loop_low=56.41..56.524, phase_low=-2.6325..-2.5479, negative_feedback=56.41..56.524, crossover=14693..14695, crossover_phase=274.82..274.97, phase_margin_deg=94.823..94.97
-lfp_stability ff_hot_low_rc_low: loop_low=44.526..45.341, phase_low=-0.52738..-0.48208, negative_feedback=44.526..45.341, crossover=24440..24476, crossover_phase=-83.284..276.67, phase_margin_deg=96.672..96.716
-lfp_stability ff_hot_low_rc_high: loop_low=44.019..45.07, phase_low=-0.7373..-0.64608, negative_feedback=44.019..45.07, crossover=15059..15083, crossover_phase=275.01..275.06, phase_margin_deg=95.011..95.06
-lfp_stability ff_hot_high_rc_high: loop_low=44.931..45.967, phase_low=-0.77772..-0.68313, negative_feedback=44.931..45.967, crossover=15738..15763, crossover_phase=274.69..274.73, phase_margin_deg=94.689..94.731
-lfp_stability sf_cold_low_rc_low: loop_low=56.536..56.567, phase_low=-1.7509..-1.7195, negative_feedback=56.536..56.567, crossover=23336..23348, crossover_phase=277.05..277.18, phase_margin_deg=97.055..97.179
-lfp_stability sf_cold_low_rc_high: loop_low=56.226..56.282, phase_low=-2.6415..-2.562, negative_feedback=56.226..56.282, crossover=14164..14165, crossover_phase=275.22..275.37, phase_margin_deg=95.221..95.37
-lfp_stability sf_cold_high_rc_low: loop_low=57.281..57.305, phase_low=-1.8014..-1.7717, negative_feedback=57.281..57.305, crossover=24721..24736, crossover_phase=276.56..276.69, phase_margin_deg=96.564..96.685
-lfp_stability sf_cold_high_rc_high: loop_low=56.925..56.97, phase_low=-2.7044..-2.6295, negative_feedback=56.925..56.97, crossover=15003..15003, crossover_phase=274.84..274.98, phase_margin_deg=94.835..94.983
-lfp_stability sf_hot_low_rc_low: loop_low=56.349..56.547, phase_low=-1.6287..-1.5333, negative_feedback=56.349..56.547, crossover=25059..25082, crossover_phase=276.25..276.31, phase_margin_deg=96.249..96.306
-lfp_stability sf_hot_low_rc_high: loop_low=56.225..56.468, phase_low=-2.4429..-2.2092, negative_feedback=56.225..56.468, crossover=15405..15420, crossover_phase=274.62..274.7, phase_margin_deg=94.621..94.703
-lfp_stability sf_hot_high_rc_low: loop_low=57.26..57.453, phase_low=-1.7185..-1.6214, negative_feedback=57.26..57.453, crossover=26252..26276, crossover_phase=275.88..275.93, phase_margin_deg=95.875..95.931
-lfp_stability sf_hot_high_rc_high: loop_low=57.072..57.304, phase_low=-2.5674..-2.3336, negative_feedback=57.072..57.304, crossover=16126..16142, crossover_phase=274.31..274.39, phase_margin_deg=94.311..94.392
-lfp_stability fs_cold_low_rc_low: loop_low=54.799..54.956, phase_low=-1.5175..-1.478, negative_feedback=54.799..54.956, crossover=22915..22919, crossover_phase=277..277.12, phase_margin_deg=96.999..97.122
-lfp_stability fs_cold_low_rc_high: loop_low=54.743..54.919, phase_low=-2.3288..-2.249, negative_feedback=54.743..54.919, crossover=13906..13916, crossover_phase=275.1..275.24, phase_margin_deg=95.103..95.243
-lfp_stability fs_cold_high_rc_low: loop_low=56.205..56.37, phase_low=-1.6685..-1.6238, negative_feedback=56.205..56.37, crossover=24271..24272, crossover_phase=276.58..276.7, phase_margin_deg=96.58..96.701
-lfp_stability fs_cold_high_rc_high: loop_low=55.906..56.083, phase_low=-2.5125..-2.4277, negative_feedback=55.906..56.083, crossover=14702..14712, crossover_phase=274.76..274.9, phase_margin_deg=94.762..94.901
-lfp_stability fs_hot_low_rc_low: loop_low=42.222..42.89, phase_low=-0.43697..-0.40716, negative_feedback=42.222..42.89, crossover=24141..24147, crossover_phase=-83.112..-83.045, phase_margin_deg=96.888..96.955
-lfp_stability fs_hot_low_rc_high: loop_low=41.674..42.526, phase_low=-0.57923..-0.52033, negative_feedback=41.674..42.526, crossover=14966..14974, crossover_phase=-84.727..275.2, phase_margin_deg=95.203..95.273
-lfp_stability fs_hot_high_rc_low: loop_low=43.619..44.318, phase_low=-0.46265..-0.4294, negative_feedback=43.619..44.318, crossover=25552..25599, crossover_phase=-83.547..-83.495, phase_margin_deg=96.453..96.505
-lfp_stability fs_hot_high_rc_high: loop_low=42.852..43.722, phase_low=-0.6183..-0.55418, negative_feedback=42.852..43.722, crossover=15746..15776, crossover_phase=-85.09..274.85, phase_margin_deg=94.848..94.91
-row lfp_stability, met on the schematic: 94.3106 deg (at least 60) at sf_hot_high_rc_high; 82 values from 94.311 to 97.179
+lfp_stability tt: loop_low=43.107..43.2, phase_low=-0.67241..-0.656, negative_feedback=43.107..43.2, crossover=16105..16113, crossover_phase=265.49..265.61, phase_margin_deg=85.485..85.609
+lfp_stability ss_cold: loop_low=42.813..42.836, phase_low=-0.77195..-0.76028, negative_feedback=42.813..42.836, crossover=12234..12246, crossover_phase=266.09..266.24, phase_margin_deg=86.09..86.243
+lfp_stability ff_hot: loop_low=31.613..32.432, phase_low=-0.23219..-0.2194, negative_feedback=31.613..32.432, crossover=21142..21196, crossover_phase=-94.521..-94.284, phase_margin_deg=85.479..85.716
+lfp_stability tt_cold_low_rc_low: loop_low=42.616..42.642, phase_low=-0.57771..-0.57203, negative_feedback=42.616..42.642, crossover=19251..19251, crossover_phase=265.06..265.2, phase_margin_deg=85.063..85.199
+lfp_stability tt_cold_low_rc_high: loop_low=42.79..42.825, phase_low=-0.77783..-0.76413, negative_feedback=42.79..42.825, crossover=12138..12147, crossover_phase=266.18..266.34, phase_margin_deg=86.183..86.341
+lfp_stability tt_cold_high_rc_low: loop_low=43.327..43.352, phase_low=-0.59421..-0.58864, negative_feedback=43.327..43.352, crossover=20483..20485, crossover_phase=264.88..265.01, phase_margin_deg=84.877..85.009
+lfp_stability tt_cold_high_rc_high: loop_low=43.458..43.49, phase_low=-0.79615..-0.78296, negative_feedback=43.458..43.49, crossover=12902..12910, crossover_phase=266.06..266.22, phase_margin_deg=86.064..86.219
+lfp_stability tt_hot_low_rc_low: loop_low=37.465..38.517, phase_low=-0.389..-0.34953, negative_feedback=37.465..38.517, crossover=20613..20664, crossover_phase=-95.17..-95.083, phase_margin_deg=84.83..84.917
+lfp_stability tt_hot_low_rc_high: loop_low=38.122..39.35, phase_low=-0.52051..-0.44749, negative_feedback=38.122..39.35, crossover=13202..13235, crossover_phase=-93.778..266.17, phase_margin_deg=86.167..86.222
+lfp_stability tt_hot_high_rc_low: loop_low=38.129..39.193, phase_low=-0.39593..-0.35566, negative_feedback=38.129..39.193, crossover=21702..21749, crossover_phase=-95.379..-95.297, phase_margin_deg=84.621..84.703
+lfp_stability tt_hot_high_rc_high: loop_low=38.772..40.004, phase_low=-0.53338..-0.45911, negative_feedback=38.772..40.004, crossover=13876..13907, crossover_phase=-93.938..266.01, phase_margin_deg=86.011..86.062
+lfp_stability ss_cold_low_rc_low: loop_low=42.551..42.566, phase_low=-0.5686..-0.56386, negative_feedback=42.551..42.566, crossover=19398..19401, crossover_phase=264.98..265.12, phase_margin_deg=84.983..85.121
+lfp_stability ss_cold_high_rc_low: loop_low=43.361..43.374, phase_low=-0.58744..-0.58277, negative_feedback=43.361..43.374, crossover=20718..20719, crossover_phase=264.81..264.94, phase_margin_deg=84.808..84.943
+lfp_stability ss_cold_high_rc_high: loop_low=43.508..43.528, phase_low=-0.79039..-0.77913, negative_feedback=43.508..43.528, crossover=13037..13048, crossover_phase=265.98..266.13, phase_margin_deg=85.979..86.132
+lfp_stability ss_hot_low_rc_low: loop_low=41.986..42.322, phase_low=-0.54761..-0.51771, negative_feedback=41.986..42.322, crossover=20956..20987, crossover_phase=264.45..264.49, phase_margin_deg=84.45..84.492
+lfp_stability ss_hot_low_rc_high: loop_low=42.528..42.872, phase_low=-0.73003..-0.66726, negative_feedback=42.528..42.872, crossover=13409..13428, crossover_phase=265.83..265.91, phase_margin_deg=85.83..85.907
+lfp_stability ss_hot_high_rc_low: loop_low=42.798..43.151, phase_low=-0.56644..-0.535, negative_feedback=42.798..43.151, crossover=22101..22131, crossover_phase=264.27..264.31, phase_margin_deg=84.266..84.306
+lfp_stability ss_hot_high_rc_high: loop_low=43.249..43.599, phase_low=-0.75426..-0.69077, negative_feedback=43.249..43.599, crossover=14106..14124, crossover_phase=265.69..265.77, phase_margin_deg=85.694..85.768
+lfp_stability ff_cold_low_rc_low: loop_low=42.194..42.278, phase_low=-0.56503..-0.55618, negative_feedback=42.194..42.278, crossover=19039..19043, crossover_phase=265.16..265.28, phase_margin_deg=85.158..85.281
+lfp_stability ff_cold_low_rc_high: loop_low=42.38..42.473, phase_low=-0.75812..-0.73954, negative_feedback=42.38..42.473, crossover=12021..12026, crossover_phase=266.29..266.44, phase_margin_deg=86.288..86.438
+lfp_stability ff_cold_high_rc_low: loop_low=42.92..43.005, phase_low=-0.58219..-0.57325, negative_feedback=42.92..43.005, crossover=20224..20230, crossover_phase=264.97..265.09, phase_margin_deg=84.968..85.087
+lfp_stability ff_cold_high_rc_high: loop_low=43.079..43.17, phase_low=-0.77905..-0.76075, negative_feedback=43.079..43.17, crossover=12761..12765, crossover_phase=266.16..266.31, phase_margin_deg=86.16..86.307
+lfp_stability ff_hot_low_rc_low: loop_low=30.937..31.762, phase_low=-0.22975..-0.21686, negative_feedback=30.937..31.762, crossover=20086..20144, crossover_phase=-94.252..-93.998, phase_margin_deg=85.748..86.002
+lfp_stability ff_hot_low_rc_high: loop_low=30.863..31.922, phase_low=-0.27141..-0.24745, negative_feedback=30.863..31.922, crossover=12878..12924, crossover_phase=-92.946..-92.668, phase_margin_deg=87.055..87.332
+lfp_stability ff_hot_high_rc_high: loop_low=31.522..32.569, phase_low=-0.27698..-0.25295, negative_feedback=31.522..32.569, crossover=13534..13577, crossover_phase=-93.159..-92.901, phase_margin_deg=86.841..87.099
+lfp_stability sf_cold_low_rc_low: loop_low=42.801..42.814, phase_low=-0.57866..-0.57269, negative_feedback=42.801..42.814, crossover=19348..19352, crossover_phase=265.07..265.21, phase_margin_deg=85.073..85.206
+lfp_stability sf_cold_low_rc_high: loop_low=42.98..43.001, phase_low=-0.78256..-0.76708, negative_feedback=42.98..43.001, crossover=12228..12232, crossover_phase=266.23..266.39, phase_margin_deg=86.234..86.391
+lfp_stability sf_cold_high_rc_low: loop_low=43.379..43.39, phase_low=-0.58882..-0.58315, negative_feedback=43.379..43.39, crossover=20652..20659, crossover_phase=264.87..265, phase_margin_deg=84.874..85.001
+lfp_stability sf_cold_high_rc_high: loop_low=43.548..43.566, phase_low=-0.79246..-0.77784, negative_feedback=43.548..43.566, crossover=13032..13036, crossover_phase=266.1..266.26, phase_margin_deg=86.102..86.256
+lfp_stability sf_hot_low_rc_low: loop_low=42.926..43.09, phase_low=-0.58295..-0.56092, negative_feedback=42.926..43.09, crossover=20949..20973, crossover_phase=264.45..264.51, phase_margin_deg=84.451..84.507
+lfp_stability sf_hot_low_rc_high: loop_low=43.299..43.472, phase_low=-0.77204..-0.7206, negative_feedback=43.299..43.472, crossover=13392..13407, crossover_phase=265.82..265.9, phase_margin_deg=85.817..85.901
+lfp_stability sf_hot_high_rc_low: loop_low=43.515..43.68, phase_low=-0.59586..-0.57386, negative_feedback=43.515..43.68, crossover=22064..22089, crossover_phase=264.26..264.31, phase_margin_deg=84.257..84.31
+lfp_stability sf_hot_high_rc_high: loop_low=43.871..44.042, phase_low=-0.78834..-0.73801, negative_feedback=43.871..44.042, crossover=14083..14098, crossover_phase=265.68..265.76, phase_margin_deg=85.678..85.759
+lfp_stability fs_cold_low_rc_low: loop_low=41.066..41.21, phase_low=-0.52114..-0.51107, negative_feedback=41.066..41.21, crossover=18958..18960, crossover_phase=265.12..265.23, phase_margin_deg=85.116..85.231
+lfp_stability fs_cold_low_rc_high: loop_low=41.488..41.641, phase_low=-0.7034..-0.68498, negative_feedback=41.488..41.641, crossover=11988..11997, crossover_phase=266.17..266.31, phase_margin_deg=86.175..86.307
+lfp_stability fs_cold_high_rc_low: loop_low=42.305..42.462, phase_low=-0.55319..-0.54183, negative_feedback=42.305..42.462, crossover=20239..20239, crossover_phase=264.94..265.05, phase_margin_deg=84.94..85.05
+lfp_stability fs_cold_high_rc_high: loop_low=42.518..42.679, phase_low=-0.74248..-0.7228, negative_feedback=42.518..42.679, crossover=12754..12764, crossover_phase=266.06..266.19, phase_margin_deg=86.059..86.19
+lfp_stability fs_hot_low_rc_low: loop_low=28.533..29.211, phase_low=-0.21403..-0.20586, negative_feedback=28.533..29.211, crossover=19626..19728, crossover_phase=-93.697..-93.394, phase_margin_deg=86.303..86.606
+lfp_stability fs_hot_low_rc_high: loop_low=28.408..29.271, phase_low=-0.23827..-0.22357, negative_feedback=28.408..29.271, crossover=12667..12737, crossover_phase=-92.399..-92.067, phase_margin_deg=87.601..87.933
+lfp_stability fs_hot_high_rc_low: loop_low=29.643..30.353, phase_low=-0.21019..-0.20208, negative_feedback=29.643..30.353, crossover=20990..21049, crossover_phase=-94.132..-93.852, phase_margin_deg=85.868..86.148
+lfp_stability fs_hot_high_rc_high: loop_low=29.344..30.228, phase_low=-0.24078..-0.22566, negative_feedback=29.344..30.228, crossover=13440..13490, crossover_phase=-92.729..-92.419, phase_margin_deg=87.271..87.581
+row lfp_stability, met on the schematic: 84.2575 deg (at least 60) at sf_hot_high_rc_low; 82 values from 84.257 to 87.933
 Not a sign-off. Schematic of mudprobe_chopclk, mudprobe_clamp_lfp, mudprobe_chopamp; runs in build/signoff/lfp_crossings.sim.lfp_stability/spec
 ```
 

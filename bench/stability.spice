@@ -23,10 +23,10 @@ xdivider out fb vref vss mudprobe_divider
 xmonitor vdd vss pb mudprobe_bias_monitor
 
 * LOOP BREAK
-* The op-amp's output impedance near the crossover is about 90 kohm at tt, a fifth of the
-* divider's 500 kohm, because the Miller capacitor ties amp to the driver legs' large gate.
-* A series voltage source alone then reads the margin about 10 degrees high, so the deck
-* also injects a current at the same node and combines the two runs.
+* The op-amp's output impedance near the crossover is not small against the divider's
+* 500 kohm, because the Miller capacitor ties amp to the driver legs' large gate. A series
+* voltage source alone then reads the margin high, so the deck also injects a current at
+* the same node and combines the two runs.
 vinject out amp dc 0 ac 1
 iinject vss amp dc 0 ac 0
 
@@ -59,8 +59,6 @@ if in_error gt 1e-3
 end
 
 * VOLTAGE INJECTION
-alter vinject acmag=1
-alter iinject acmag=0
 ac dec 40 1 100meg
 let voltage_ratio = -v(amp)/v(out)
 set voltage_plot = $curplot

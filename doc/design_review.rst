@@ -267,7 +267,7 @@ A review of the drawn channel measured its layout and abstract, ran the crossing
      - Read against the whole run and the records in runs/.
      - delivered
    * - 35
-     - Voltage injection alone read the loop margins about 10 degrees high, since the op-amp's output impedance is a fifth of the load's.
+     - Voltage injection alone read the loop margins high, since the op-amp's output impedance near the crossover is not small against the load's.
      - minor
      - Both stability benches add a current injection, combined by Middlebrook's general formula.
      - Rows stability and lfp_stability.

@@ -269,11 +269,15 @@ The function bench powers up from 0 V, holds settle_n low and the clock still fo
 
 ### Records of mudprobe_lfp outside CI
 
-`make lfp-crossings` runs the variant's short benches (stability, ac, noise, clock, start-up, trim, input and supply rejection) and the ripple bench with nominal devices with `signoff sim sweeps/lfp_crossings.toml BENCH` at 41 corners. These are tt, ss_cold and ff_hot and every process (tt, ss, ff, sf and fs) at 0 C and 70 C on 1.62 V and 1.98 V with the resistors and capacitors low and high against the transistors, which sweeps/lfp_crossings.py writes. It also runs lfp_function at fs, 70 C and 1.62 V with the passives low and high, where the static gain is lowest. It records what signoff printed in runs/lfp_crossings.md. Every row held at every corner. The thinnest were the clock's dead time, 11.34 ns at ff, 0 C and 1.98 V with the passives low against 10 ns, and the noise estimate, 1.26 uVrms at fs, 70 C and 1.62 V with the passives high, under the 1.3 uVrms target. The supply rejection was 74.4 dB at worst, at fs, 0 C and 1.62 V with the passives high, and the phase margin 84.3 degrees, at sf, 70 C and 1.98 V with the passives low. The ripple with nominal devices was 1.48 mVpp at worst, at sf, 70 C and 1.62 V with the passives high, and the ripple loop settled within 664 us at every corner, inside the bench's 800 us. lfp_function gave 39.64 dB at fs, 70 C and 1.62 V with the passives low and high.
+`make lfp-crossings` runs the variant's short benches (stability, ac, noise, clock, start-up, trim, input and supply rejection) and the ripple bench with nominal devices with `signoff sim sweeps/lfp_crossings.toml BENCH` at 41 corners. These are tt, ss_cold and ff_hot and every process (tt, ss, ff, sf and fs) at 0 C and 70 C on 1.62 V and 1.98 V with the resistors and capacitors low and high against the transistors, which sweeps/lfp_crossings.py writes. It also runs lfp_function at fs, 70 C and 1.62 V with the passives low and high, where the static gain is lowest. It records what signoff printed in runs/lfp_crossings.md, with the variant's own cells simulated from their schematics and the bias and divider extracted. Every row held at every corner. The thinnest were the clock's dead time, 11.34 ns at ff, 0 C and 1.98 V with the passives low against 10 ns, and the noise estimate, 1.26 uVrms at fs, 70 C and 1.62 V with the passives high, under the 1.3 uVrms target. The supply rejection was 74.4 dB at worst, at fs, 0 C and 1.62 V with the passives high, and the phase margin 84.3 degrees, at sf, 70 C and 1.98 V with the passives low. The ripple with nominal devices was 1.48 mVpp at worst, at sf, 70 C and 1.62 V with the passives high, and the ripple loop settled within 664 us at every corner, inside the bench's 800 us. lfp_function gave 39.64 dB at fs, 70 C and 1.62 V with the passives low and high.
 
 `make lfp-mismatch` runs 30 fixed-seed mismatch samples of the ripple bench and of the trim search at ss_cold and at ff_hot (sweeps/lfp_mismatch.toml) and records the output in runs/lfp_mismatch.md. The ripple is 0.38 to 2.13 mVpp at ss_cold and 0.47 to 1.99 mVpp at ff_hot, under the 3.2 mVpp target in every sample, and the loop settles within 381 us and 531 us. The trimmed low corner lies between 0.282 and 0.320 Hz at ss_cold and between 0.276 and 0.323 Hz at ff_hot.
 
-signoff/pending keeps one row for the variant, mudprobe_lfp_layout, because its cells are not drawn yet.
+signoff/pending keeps three rows for the variant:
+
+- mudprobe_lfp_layout, because its cells are not drawn yet.
+- mudprobe_lfp_ripple_swing, because the ripple is judged only with out at rest on vref.
+- mudprobe_lfp_model, because the variant has no Verilog-A model or datasheet of its own yet.
 
 ## Tools
 
